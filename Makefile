@@ -10,6 +10,9 @@ export PYTHONPATH := $(CURDIR)/python
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM_BENCHES := func hyst delay iq
+
 .PHONY: all netlist sim test check venv clean
 
 all: netlist
@@ -30,6 +33,32 @@ build/xschem/lvs/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | $(XSCHEM_H
 	mkdir -p $(@D)
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' -o $(@D) -N $(@F) $<
 	grep -q '^\.subckt $*' $@
+
+# main benches at typical
+sim: netlist venv
+	mkdir -p build/sim
+	@for bench in $(SIM_BENCHES); do \
+	  echo "signoff sim $$bench --corner tt"; \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/sim/$$bench.log 2>&1 \
+	    || { tail -n 30 build/sim/$$bench.log; exit 1; }; \
+	done
+	@echo
+	@for bench in $(SIM_BENCHES); do \
+	  grep -h -E "^($$bench tt|row )" build/sim/$$bench.log; \
+	done
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+# what CI runs
+check: netlist test
+	signoff lock
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 # python environment
 venv: $(VENV)/.done

@@ -1,0 +1,73 @@
+duffel-trip delay for steps 20 mV beyond each threshold
+.include spice/duffel_trip.spice
+
+.param vdd=1.8 vth=0.9 vref=0.4
+.param sweep=1 low=0 high=0
+
+vvss vss 0 0
+vvdd vdd 0 pwl(0 0 10u {vdd})
+vld vld 0 {vdd}
+vpd pd 0 0
+vvref vref_source 0 {vref}
+rref vref_source vref 10k
+vinm inm_source 0 {vth}
+rinm inm_source inm 10k
+
+* The first run sweeps INP slowly for the thresholds. The second run
+* turns the sweep off and steps INP between levels taken from the first.
+vsweep inp_source step pwl(0 {-0.1*sweep} 50u {-0.1*sweep} 2050u {0.1*sweep} 4050u {-0.1*sweep})
+vstep step 0 pwl(0 {vth+low} 60u {vth+low} 60.01u {vth+high} 90u {vth+high} 90.01u {vth+low})
+rinp inp_source inp 1meg
+
+xdut vdd vss inp inm vref pd out duffel_trip
+xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(vdd) v(inp) v(inm) v(out)
+
+* set before the first analysis, so they live in the const plot and
+* carry over from one transient to the next
+let found = 0
+let low = 0
+let high = 0
+let rise_us = 1000
+let fall_us = 1000
+
+* thresholds
+tran 0.1u 4055u 0 1u
+let half = vecmax(v(vdd))/2
+let input = v(inp) - v(inm)
+let start = vecmax(v(out)*(time ge 45u)*(time le 50u))
+let top = vecmin(v(out)+10*((time lt 2045u)+(time gt 2050u)))
+let finish = vecmax(v(out)*(time ge 4050u))
+if start lt half and top gt half and finish lt half
+  meas tran upper find input when v(out)=$&half rise=1 from=50u
+  meas tran lower find input when v(out)=$&half fall=1 from=2050u
+  let found = 1
+end
+
+* steps, 20 mV beyond each threshold
+if found
+  let low = lower - 0.02
+  let high = upper + 0.02
+  alterparam sweep = 0
+  alterparam low = $&low
+  alterparam high = $&high
+  reset
+  tran 0.01u 120u 0 0.05u
+  let half = vecmax(v(vdd))/2
+  let before = vecmax(v(out)*(time ge 55u)*(time le 60u))
+  let after = vecmin(v(out)+10*((time lt 85u)+(time gt 90u)))
+  let finish = vecmax(v(out)*(time ge 115u))
+  if before lt half and after gt half and finish lt half
+    meas tran out_rise when v(out)=$&half rise=1 from=60u
+    meas tran out_fall when v(out)=$&half fall=1 from=90u
+    let rise_us = 1e6*(out_rise - 60u)
+    let fall_us = 1e6*(out_fall - 90u)
+  end
+end
+print rise_us fall_us
+.endc
+
+.end

@@ -1,0 +1,53 @@
+duffel-trip hysteresis window at the INP pin
+.include spice/duffel_trip.spice
+
+.param vdd=1.8 vth=0.9 vref=0.4
+
+vvss vss 0 0
+vvdd vdd 0 pwl(0 0 10u {vdd})
+vld vld 0 {vdd}
+vpd pd 0 0
+vvref vref_source 0 {vref}
+rref vref_source vref 10k
+vinm inm_source 0 {vth}
+rinm inm_source inm 10k
+
+* 0.1 mV/us triangle across INM +- 100 mV, after the bias has settled
+vinp inp_source 0 pwl(0 {vth-0.1} 50u {vth-0.1} 2050u {vth+0.1} 4050u {vth-0.1})
+rinp inp_source inp 1meg
+
+xdut vdd vss inp inm vref pd out duffel_trip
+xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(vdd) v(inp) v(inm) v(out) v(xdut.xcore.a) v(xdut.xcore.tail)
+tran 0.1u 4055u 0 1u
+
+let half = vecmax(v(vdd))/2
+let input = v(inp) - v(inm)
+let drain = v(xdut.xcore.a) - v(xdut.xcore.tail)
+let start = vecmax(v(out)*(time ge 45u)*(time le 50u))
+let top = vecmin(v(out)+10*((time lt 2045u)+(time gt 2050u)))
+let finish = vecmax(v(out)*(time ge 4050u))
+
+* an OUT that never switches gives a failing width and centre
+let vh_mv = 0
+let vl_mv = 0
+let width_mv = 0
+let centre_mv = 1000
+let vds_flip_mv = 0
+if start lt half and top gt half and finish lt half
+  meas tran upper find input when v(out)=$&half rise=1 from=50u
+  meas tran lower find input when v(out)=$&half fall=1 from=2050u
+  meas tran pair_vds find drain when v(out)=$&half rise=1 from=50u
+  let vh_mv = 1000*upper
+  let vl_mv = 1000*lower
+  let width_mv = vh_mv - vl_mv
+  let centre_mv = (vh_mv + vl_mv)/2
+  let vds_flip_mv = 1000*pair_vds
+end
+print vh_mv vl_mv width_mv centre_mv vds_flip_mv
+.endc
+
+.end

@@ -1,0 +1,59 @@
+duffel-trip iq: enabled supply current with OUT low and with OUT high
+
+.include spice/duffel_trip.spice
+
+.param vdd=1.8 vth=0.9 vref=0.4
+.param lo={vth-0.1} hi={vth+0.1}
+
+* supplies and references
+vdd vdd 0 pwl(0 0 10u {vdd})
+vss vss 0 0
+vld vld 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src vref 10k
+vinm inm_src 0 {vth}
+rinm inm_src inm 10k
+
+* OUT low until 150 us, then high
+vinp inp_src 0 pwl(0 {lo} 150u {lo} 150.01u {hi})
+rinp inp_src inp 1meg
+vpd pd 0 0
+
+xdut vdd vss inp inm vref pd out duffel_trip
+xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(out) v(vdd) i(vdd)
+tran 0.1u 300u
+
+* OUT state in each window
+let out_low = -1
+let out_high = -1
+meas tran out_low max v(out) from=100u to=150u
+meas tran out_high min v(out) from=250u to=300u
+meas tran vdd_end find v(vdd) at=300u
+if out_low < 0 or out_high < 0
+  echo "iq: OUT state could not be measured"
+  quit 1
+end
+if out_low > 0.1*vdd_end or out_high < 0.9*vdd_end
+  echo "iq: OUT is not low before 150 us and high after 250 us"
+  quit 1
+end
+
+* averages over 50 us
+meas tran i_low avg i(vdd) from=100u to=150u
+meas tran i_high avg i(vdd) from=250u to=300u
+let idd_low_na = -i_low*1e9
+let idd_high_na = -i_high*1e9
+let idd_na = idd_low_na
+if idd_high_na > idd_low_na
+  let idd_na = idd_high_na
+end
+echo "idd_low_na = $&idd_low_na"
+echo "idd_high_na = $&idd_high_na"
+echo "idd_na = $&idd_na"
+.endc
+
+.end

@@ -1,0 +1,104 @@
+duffel-trip wake: PD release below the window and inside it
+
+.include spice/duffel_trip.spice
+
+.param vdd=1.8 vth=0.9 vref=0.4
+* thresholds at INP from INM, replaced by the measured ones before the second run
+.param vh=0.02 vl=-0.02
+.param below={vth+vl-0.05} cross={vth+vh+0.02} inside={vth+vh-0.01}
+.param sweep_lo={vth-0.045} sweep_hi={vth+0.045}
+
+* supplies and references
+vdd vdd 0 pwl(0 0 10u {vdd})
+vss vss 0 0
+vld vld 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src vref 10k
+vinm inm_src 0 {vth}
+rinm inm_src inm 10k
+
+* first run, PD low: V_H and V_L at 0.1 mV/us, reached quickly from INM +- 5 mV
+* because a faster sweep reads the window several mV wide
+vsweep sweep 0 pwl(0 {sweep_lo} 60u {sweep_lo} 65u {vth+0.005} 465u {sweep_hi} 470u {vth-0.005} 870u {sweep_lo})
+
+* second run
+*   60 to 160 us   PD pulse with INP 50 mV below V_L
+*   210 us         crossing to V_H + 20 mV
+*   260 us         INP back inside the window at V_H - 10 mV, OUT stays high
+*   300 to 400 us  PD pulse, then OUT must stay low
+vstep step 0 pwl(0 {below} 210u {below} 210.01u {cross} 260u {cross} 260.01u {inside})
+vpdwave pdwave 0 pwl(0 0 60u 0 60.01u {vdd} 160u {vdd} 160.01u 0 300u 0 300.01u {vdd} 400u {vdd} 400.01u 0)
+
+* bench switch between the two runs
+.param second=0
+einp inp_src 0 vol='second > 0.5 ? v(step) : v(sweep)'
+epd pd 0 vol='second > 0.5 ? v(pdwave) : 0'
+rinp inp_src inp 1meg
+
+xdut vdd vss inp inm vref pd out duffel_trip
+xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(inp) v(inm) v(out) v(vdd)
+
+* thresholds
+tran 0.1u 870u 0 1u
+meas tran vdd_end find v(vdd) at=870u
+let half = vdd_end/2
+let t_h = -1
+let t_l = -1
+meas tran t_h when v(out)=$&half rise=1 from=60u
+meas tran t_l when v(out)=$&half fall=1 from=465u
+if t_h < 0 or t_l < 0
+  echo "wake: OUT did not switch during the threshold sweep"
+  quit 1
+end
+meas tran inp_h find v(inp) at=$&t_h
+meas tran inm_h find v(inm) at=$&t_h
+meas tran inp_l find v(inp) at=$&t_l
+meas tran inm_l find v(inm) at=$&t_l
+let vh_mv = (inp_h - inm_h)*1e3
+let vl_mv = (inp_l - inm_l)*1e3
+echo "vh_mv = $&vh_mv"
+echo "vl_mv = $&vl_mv"
+
+* release and crossing
+let vh_new = vh_mv/1e3
+let vl_new = vl_mv/1e3
+alterparam vh = $&vh_new
+alterparam vl = $&vl_new
+alterparam second = 1
+reset
+save v(inp) v(inm) v(out) v(vdd)
+tran 0.1u 520u
+meas tran vdd_end find v(vdd) at=520u
+let half = vdd_end/2
+
+meas tran below_peak max v(out) from=160u to=210u
+let out_peak_pct = below_peak/vdd_end*100
+echo "out_peak_pct = $&out_peak_pct"
+
+let t_detect = -1
+meas tran t_detect when v(out)=$&half rise=1 from=210u to=260u
+let detect = 0
+if t_detect > 0
+  if t_detect - 210e-6 <= 5e-6
+    let detect = 1
+  end
+end
+echo "detect = $&detect"
+
+* inside the window, OUT high before the pulse
+let out_before = -1
+meas tran out_before min v(out) from=280u to=300u
+if out_before < 0.9*vdd_end
+  echo "wake: OUT was not high before the in-window pulse"
+  quit 1
+end
+meas tran inside_peak max v(out) from=400u to=520u
+let window_peak_pct = inside_peak/vdd_end*100
+echo "window_peak_pct = $&window_peak_pct"
+.endc
+
+.end

@@ -1,0 +1,125 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work by hand calculation from the kit's
+model cards, and again later by reading the plan against the specification.
+Neither review simulated anything. The rows and benches in the last column
+run on the built design in CI. Each finding below is held by a bench or a
+row of ``signoff/duffel_trip.toml``, or is listed in ``signoff/pending`` where
+its part is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - PD release or supply ramp at ss_cold. A start-up leg that fed the pfet
+       mirror and was sensed on it starved the OTA tail, so the loop took
+       60 to 85 us to start and the wake crossing at 50 us was missed.
+     - serious
+     - The leg injects into the follower gate and is cut off by V(VR).
+       Cc is cut to the 0.1 to 0.15 pF range.
+     - ``bias_startup`` and ``wake_detect`` at every corner
+   * - R2
+     - PD released with INP 12 mV above INM. Both cell nodes had been pulled
+       to VDD, so the cell woke from its symmetric state and OUT went high.
+     - serious
+     - PD clamps node A alone and the clamp is held until the tail current
+       flows, so the cell always wakes low.
+     - own row ``wake_in_window`` (every corner, vth 0.7 and 1.1 V)
+   * - R3
+     - A V_SG rule at ss_cold forced either lvt cell devices (window of 18 mV at
+       ff_hot) or W/L near 450 (40 us flip).
+     - serious
+     - Cell, M01 and MA are pfet_01v8 at W/L 6 to 40 with L of at least 1 um,
+       sized on the pair's V_DS at the flip point.
+     - ``hysteresis`` at ff_hot and ``delay_rise`` at ss_cold, vth 1.1 V
+   * - R4
+     - A start-up leg stuck on still lets V(VR) settle, so a settling test on
+       V(VR) alone passes.
+     - serious
+     - Settling needs V(VR) and IBIAS within 2 % and the leg under 1 nA.
+     - ``bias_startup`` at every corner, and the planted fault
+       ``start_leg_stuck_on``
+   * - m1
+     - OTA gain of 100 leaves 5 mV systematic error on VREF.
+     - minor
+     - Gain of at least 300 and a 2 % band.
+     - ``bias_startup``
+   * - m2
+     - The lvt pair's slope factor is 1.15 to 1.3, so the window is narrower
+       than first budgeted.
+     - minor
+     - Budget updated.
+     - ``hysteresis`` at ss_cold
+   * - m3
+     - 5000 drawn squares of res_xhigh_po give 12.9 MOhm, not 10 MOhm.
+     - minor
+     - R is sized from the kit model's own formula.
+     - ``supply_current`` and the delay rows
+   * - m4
+     - ngspice drops the temperature coefficient of res_xhigh_po.
+     - minor
+     - The spread is stated beside the results. No row can hold it.
+     - a note in the README (the datasheet is not written yet)
+   * - m5
+     - A loop bench on a half-started bias, or a cellstart bench whose cell has
+       already resolved, reads a good figure.
+     - minor
+     - ``loop`` checks the operating point and ``cellstart`` checks
+       V(A) = V(B) at its start, and both fail otherwise.
+     - ``loop`` and ``cellstart`` benches
+   * - m6
+     - The follower gate sits near 1 V at ss_cold, out of reach of an lvt OTA
+       pair.
+     - minor
+     - The OTA pair is pfet_01v8.
+     - ``loop_phase_margin`` and ``bias_startup`` at ss_cold
+   * - m7
+     - CI time estimate of about 9 minutes on 8 cores.
+     - minor
+     - No change needed.
+     - CI run time
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - OUT high, INP at V_H - 10 mV, PD pulsed for 100 us. READY released the
+       clamp on A before the five tail-mirror gates had charged, so the cell
+       could resolve from near its symmetric state and wake high.
+     - serious
+     - The clamp on A is released by a copy of the tail current, some
+       microseconds after the tail conducts, not by READY.
+     - ``wake_in_window``, whose run starts with OUT high and a 100 us PD
+       pulse, and the planted fault ``clamp_released_by_ready``
+   * - W2
+     - The delay limit is set on the extracted core, but no configuration
+       runs the delay bench on an extracted netlist.
+     - serious
+     - The dt_core analog configuration will carry the delay rows and their
+       stretch rows when the core is drawn.
+     - listed in ``signoff/pending`` until the layout exists
+
+A third case, in which Y floated during a supply ramp and could lift OUT, did
+not show in simulation. The peak of OUT stayed the same with Y clamped by PD
+alone (see the design notes), so it is not entered here. Y is clamped by the
+wake hold anyway, and the own row ``ramp_glitch`` holds OUT below 10 % of VDD
+during the ramp.
