@@ -55,7 +55,7 @@ check: netlist test
 	signoff lock
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  signoff run $$config -v || status=1; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

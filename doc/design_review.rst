@@ -87,7 +87,8 @@ First review
      - CI time estimate of about 9 minutes on 8 cores.
      - minor
      - No change needed.
-     - CI run time
+     - ``.ci/run`` on a clean clone took 1 min 22 s in all, about 6 CPU
+       minutes
 
 Second review
 -------------

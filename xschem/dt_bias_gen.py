@@ -90,22 +90,15 @@ for index, (kind, net) in enumerate([("io", "VDD"), ("io", "VSS"), ("in", "VREF"
 y = -1200
 text(0, y - 130, "pfet mirror, unit W/L 0.55/2 at 5 nA", 0.4)
 x = 0
-for index in range(8):
-    mos("p", x, y, f"Mmirror{index + 1}", 0.55, 2, "MIRROR", "MIRROR", "VDD", "VDD",
-        "diode unit: 40 nA in 8" if index == 0 else "diode unit")
-    x += step
-for index in range(4):
-    mos("p", x, y, f"Mtail{index + 1}", 0.55, 2, "TAIL", "MIRROR", "VDD", "VDD",
-        "4 units: 20 nA tail" if index == 0 else "tail unit")
-    x += step
-for index in range(5):
-    mos("p", x, y, f"Mibias{index + 1}", 0.55, 2, "IBIAS", "MIRROR", "VDD", "VDD",
-        "5 units: 25 nA out" if index == 0 else "IBIAS unit")
-    x += step
-for index in range(4):
-    mos("p", x, y, f"Msense{index + 1}", 0.55, 2, "SENSE", "MIRROR", "VDD", "VDD",
-        "4 units: loop current / 2" if index == 0 else "sense unit")
-    x += step
+for prefix, count, drain, first_note, note in [
+        ("Mmirror", 8, "MIRROR", "diode unit: 40 nA in 8", "diode unit"),
+        ("Mtail", 4, "TAIL", "4 units: 20 nA tail", "tail unit"),
+        ("Mibias", 5, "IBIAS", "5 units: 25 nA out", "IBIAS unit"),
+        ("Msense", 4, "SENSE", "4 units: loop current / 2", "sense unit")]:
+    for index in range(count):
+        mos("p", x, y, f"{prefix}{index + 1}", 0.55, 2, drain, "MIRROR", "VDD", "VDD",
+            first_note if index == 0 else note)
+        x += step
 mos("p", x, y, "Mclamp_mirror", 0.42, 0.5, "MIRROR", "PD_B", "VDD", "VDD", "PD: mirror off, minimum switch")
 
 # OTA, follower, resistor
