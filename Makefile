@@ -13,7 +13,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_BENCHES := func hyst delay iq
 
-.PHONY: all netlist sim test check venv clean
+.PHONY: all netlist schematics sim test check venv clean
 
 all: netlist
 
@@ -34,6 +34,13 @@ build/xschem/lvs/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | $(XSCHEM_H
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' -o $(@D) -N $(@F) $<
 	grep -q '^\.subckt $*' $@
 
+# schematics as their generators type them, for the rebuilt check
+schematics: $(CELLS:%=build/xschem/generated/%.sch)
+
+build/xschem/generated/%.sch: xschem/%_gen.py
+	mkdir -p $(@D)
+	python3 $< > $@
+
 # main benches at typical
 sim: netlist venv
 	mkdir -p build/sim
@@ -51,7 +58,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs
-check: netlist test
+check: netlist schematics test
 	signoff lock
 	@status=0; \
 	for config in $(CONFIGS); do \
