@@ -35,11 +35,11 @@ build/xschem/lvs/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | $(XSCHEM_H
 	grep -q '^\.subckt $*' $@
 
 # schematics as their generators type them, for the rebuilt check
-schematics: $(CELLS:%=build/xschem/generated/%.sch)
-
-build/xschem/generated/%.sch: xschem/%_gen.py
-	mkdir -p $(@D)
-	python3 $< > $@
+schematics:
+	mkdir -p build/xschem/generated
+	for cell in $(CELLS); do \
+	  python3 xschem/$${cell}_gen.py > build/xschem/generated/$$cell.sch || exit 1; \
+	done
 
 # main benches at typical
 sim: netlist venv
