@@ -124,3 +124,83 @@ not show in simulation. The peak of OUT stayed the same with Y clamped by PD
 alone (see the design notes), so it is not entered here. Y is clamped by the
 wake hold anyway, and the own row ``ramp_glitch`` holds OUT below 10 % of VDD
 during the ramp.
+
+Third review
+------------
+
+The third review read the resized plan, the drawn core's sign-off and the
+model against the tool's behaviour and the figures of the first cut, and
+integrated the model's equation numerically. It simulated nothing. R7, R8 and
+m10 to m12 belong to the model and the characterisation, which are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - A ``netlist`` key in [library] applies to every cell and is used
+       before a layout, so the delay rows would have gone on reading the
+       schematic of the drawn core without an error.
+     - serious
+     - [library] sets no ``netlist``. The schematic key serves dt_bias and
+       dt_core gets its ``layout`` key.
+     - the note "dt_core was extracted" in the CI log of
+       ``signoff/duffel_trip.toml``, and the source column of the README
+   * - R6
+     - The two dt_core circuit faults patched the schematic only, which is no
+       longer simulated once the extraction is.
+     - serious
+     - Each dt_core circuit fault patches both ``xschem/dt_core.sch`` and
+       ``layout/dt_core.tcl``, and its build remakes both.
+     - the faults ``swapped_pair_drains`` and ``clamp_released_by_ready``,
+       caught on the extracted core
+   * - R7
+     - Setting V_s from the swept width and simulating the model on the same
+       sweep counts the sweep lag twice, about +13 % at tt and ss_cold.
+     - serious
+     - V_s and tau are searched until the model reads the transistors' width
+       and delay on the same decks.
+     - pending row ``duffel_trip:spec:model_hysteresis`` (model not built)
+   * - R8
+     - A fault that moves r_h is refitted into the model, so
+       ``model_hysteresis`` cannot see it.
+     - serious
+     - The model bench prints its fitted width, and an own row
+       ``model_width`` holds it to 30 to 80 mV, with a planted r_h fault.
+     - pending rows ``duffel_trip_va`` and ``model_fault``
+   * - m8
+     - The clamp MCLA gives node A metal and junction that B lacks.
+     - minor
+     - MCLA sits at A's end of the cell row and a dummy clamp MCLB (gate at
+       VDD) drains onto B at the other end, in both views.
+     - the extracted A and B capacitance in the README
+   * - m9
+     - About 5 of the 43.8 mV at ss_cold, vth 1.1 V, was the cell's lag
+       behind the 0.1 mV/us sweep, so the margin of the width was overstated.
+     - minor
+     - The hyst bench reads the static thresholds at 0.01 mV/us and prints
+       the swept width beside them.
+     - ``hysteresis`` and ``core_hysteresis``, and the widths in the README
+   * - m10
+     - A delay curve counted from the swept threshold overstates small
+       overdrives by 2 to 3 mV.
+     - minor
+     - Overdrive is counted from the static threshold.
+     - not built yet (characterisation)
+   * - m11
+     - 30 samples know the offset sigma only to about 13 %.
+     - minor
+     - A 200-sample run outside CI.
+     - not built yet (characterisation)
+   * - m12
+     - iq runs only at tt and pd only at ff_hot, so the model's supply
+       current has no source at the other corners.
+     - minor
+     - The model bench runs iq and pd itself at each corner.
+     - pending row ``duffel_trip_va`` (model not built)
