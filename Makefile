@@ -13,7 +13,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_BENCHES := func hyst delay iq
 
-.PHONY: all netlist sim test check venv clean
+.PHONY: all netlist sim crossings test check venv clean
 
 all: netlist
 
@@ -46,6 +46,26 @@ sim: netlist venv
 	@for bench in $(SIM_BENCHES); do \
 	  grep -h -E "^($$bench tt|row )" build/sim/$$bench.log; \
 	done
+
+# shortest block benches at the crossing corners, outside CI
+CROSSINGS := crossings/duffel_trip_crossings.toml
+CROSSING_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_rc ff_hot_high_rc
+CROSSING_BENCHES := loop biasstart hyst delay cellstart
+CROSSING_SIM := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 -j 2
+
+crossings: netlist venv
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	  echo "$(CROSSING_SIM) --corner $$corner"; \
+	  $(CROSSING_SIM) --corner $$corner --out build/crossings/$$corner \
+	    > build/crossings/$$corner.log 2>&1; \
+	  echo $$? > build/crossings/$$corner.rc; \
+	  grep '^row ' build/crossings/$$corner.log || tail -n 20 build/crossings/$$corner.log; \
+	done
+	$(PYTHON) -m duffel_trip.crossings --config $(CROSSINGS) --runs build/crossings \
+	  --benches "$(CROSSING_BENCHES)" --command "$(CROSSING_SIM) --corner CORNER --out build/crossings/CORNER" \
+	  $(CROSSING_CORNERS) > doc/crossings.rst
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -88,9 +88,13 @@ current and delay moves with it.
 ```
 make sim      # func, hyst, delay and iq at tt, with a short table
 make check    # netlists, pytest, signoff lock, signoff run, then signoff/pending
+make crossings  # shortest block benches at the crossing corners, into doc/crossings.rst
 ```
 
-`make check` is the test command that CI runs (`.ci/run`). `make test` runs
+`make check` is the test command that CI runs (`.ci/run`). `make crossings`
+runs loop, biasstart, hyst, delay and cellstart with `signoff sim` at the
+corners of `crossings/duffel_trip_crossings.toml`, which CI never reads, and
+writes the table, failures too, to `doc/crossings.rst`. `make test` runs
 the pytest suite of the measurement package alone. The Python packages come
 from `requirements.txt` into `.venv`, which the targets create when it is
 missing.
