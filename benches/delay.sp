@@ -2,7 +2,7 @@ duffel-trip delay for steps 20 mV beyond each threshold
 .include spice/duffel_trip.spice
 
 .param vdd=1.8 vth=0.9 vref=0.4
-.param sweep=1 low=0 high=0
+.param low=0 high=0
 
 vvss vss 0 0
 vvdd vdd 0 pwl(0 0 10u {vdd})
@@ -13,9 +13,15 @@ rref vref_source vref 10k
 vinm inm_source 0 {vth}
 rinm inm_source inm 10k
 
-* The first run sweeps INP slowly for the thresholds. The second run
-* turns the sweep off and steps INP between levels taken from the first.
-vsweep inp_source step pwl(0 {-0.1*sweep} 50u {-0.1*sweep} 2050u {0.1*sweep} 4050u {-0.1*sweep})
+* The first run sweeps INP at 0.1 mV/us for the swept thresholds, and the
+* second at 0.01 mV/us past each, from 5 mV short of it, for the static ones.
+* The third turns both sweeps off and steps INP between levels taken from them.
+.param coarse=1 fine=0 up_from=0 down_from=0 span=0.007
+vcoarse inp_source slow pwl(0 {-0.1*coarse} 50u {-0.1*coarse} 2050u {0.1*coarse} 4050u {-0.1*coarse})
+vfine slow step pwl(0 {-0.1*fine} 50u {-0.1*fine}
++ 60u {fine*up_from} 760u {fine*(up_from+span)}
++ 770u {fine*down_from} 1470u {fine*(down_from-span)}
++ 1480u {-0.1*fine})
 vstep step 0 pwl(0 {vth+low} 60u {vth+low} 60.01u {vth+high} 90u {vth+high} 90.01u {vth+low})
 rinp inp_source inp 1meg
 
@@ -28,13 +34,16 @@ save v(vdd) v(inp) v(inm) v(out)
 
 * set before the first analysis, so they live in the const plot and
 * carry over from one transient to the next
+let swept = 0
 let found = 0
+let up_from = 0
+let down_from = 0
 let low = 0
 let high = 0
 let rise_us = 1000
 let fall_us = 1000
 
-* thresholds
+* swept thresholds
 tran 0.1u 4055u 0 1u
 let half = vecmax(v(vdd))/2
 let input = v(inp) - v(inm)
@@ -42,19 +51,43 @@ let start = vecmax(v(out)*(time ge 45u)*(time le 50u))
 let top = vecmin(v(out)+10*((time lt 2045u)+(time gt 2050u)))
 let finish = vecmax(v(out)*(time ge 4050u))
 if start lt half and top gt half and finish lt half
-  meas tran upper find input when v(out)=$&half rise=1 from=50u
-  meas tran lower find input when v(out)=$&half fall=1 from=2050u
-  let found = 1
+  meas tran upper_swept find input when v(out)=$&half rise=1 from=50u
+  meas tran lower_swept find input when v(out)=$&half fall=1 from=2050u
+  let up_from = upper_swept - 0.005
+  let down_from = lower_swept + 0.005
+  let swept = 1
 end
 
-* steps, 20 mV beyond each threshold
+* static thresholds
+if swept
+  alterparam coarse = 0
+  alterparam fine = 1
+  alterparam up_from = $&up_from
+  alterparam down_from = $&down_from
+  reset
+  save v(vdd) v(inp) v(inm) v(out)
+  tran 0.1u 1490u 0 1u
+  let half = vecmax(v(vdd))/2
+  let input = v(inp) - v(inm)
+  let start = vecmax(v(out)*(time ge 45u)*(time le 61u))
+  let top = vecmin(v(out)+10*((time lt 755u)+(time gt 771u)))
+  let finish = vecmax(v(out)*(time ge 1465u))
+  if start lt half and top gt half and finish lt half
+    meas tran upper find input when v(out)=$&half rise=1 from=61u
+    meas tran lower find input when v(out)=$&half fall=1 from=771u
+    let low = lower - 0.02
+    let high = upper + 0.02
+    let found = 1
+  end
+end
+
+* steps, 20 mV beyond each static threshold
 if found
-  let low = lower - 0.02
-  let high = upper + 0.02
-  alterparam sweep = 0
+  alterparam fine = 0
   alterparam low = $&low
   alterparam high = $&high
   reset
+  save v(vdd) v(inp) v(inm) v(out)
   tran 0.01u 120u 0 0.05u
   let half = vecmax(v(vdd))/2
   let before = vecmax(v(out)*(time ge 55u)*(time le 60u))

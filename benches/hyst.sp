@@ -2,6 +2,7 @@ duffel-trip hysteresis window at the INP pin
 .include spice/duffel_trip.spice
 
 .param vdd=1.8 vth=0.9 vref=0.4
+.param coarse=1 fine=0 up_from=0 down_from=0 span=0.007
 
 vvss vss 0 0
 vvdd vdd 0 pwl(0 0 10u {vdd})
@@ -12,8 +13,14 @@ rref vref_source vref 10k
 vinm inm_source 0 {vth}
 rinm inm_source inm 10k
 
-* 0.1 mV/us triangle across INM +- 100 mV, after the bias has settled
-vinp inp_source 0 pwl(0 {vth-0.1} 50u {vth-0.1} 2050u {vth+0.1} 4050u {vth-0.1})
+* first run: 0.1 mV/us triangle across INM +- 100 mV, after the bias has settled
+vcoarse inp_source step pwl(0 {-0.1*coarse} 50u {-0.1*coarse} 2050u {0.1*coarse} 4050u {-0.1*coarse})
+
+* second run: 0.01 mV/us past each threshold, reached quickly from 5 mV short of the swept one
+vfine step 0 pwl(0 {vth-0.1*fine} 50u {vth-0.1*fine}
++ 60u {vth+fine*up_from} 760u {vth+fine*(up_from+span)}
++ 770u {vth+fine*down_from} 1470u {vth+fine*(down_from-span)}
++ 1480u {vth-0.1*fine})
 rinp inp_source inp 1meg
 
 xdut vdd vss inp inm vref pd out duffel_trip
@@ -21,15 +28,12 @@ xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(inp) v(inm) v(out) v(xdut.xcore.a) v(xdut.xcore.tail)
-tran 0.1u 4055u 0 1u
 
-let half = vecmax(v(vdd))/2
-let input = v(inp) - v(inm)
-let drain = v(xdut.xcore.a) - v(xdut.xcore.tail)
-let start = vecmax(v(out)*(time ge 45u)*(time le 50u))
-let top = vecmin(v(out)+10*((time lt 2045u)+(time gt 2050u)))
-let finish = vecmax(v(out)*(time ge 4050u))
+* carried from one run to the next, so made before the first
+let swept = 0
+let up_from = 0
+let down_from = 0
+let width_swept_mv = 0
 
 * an OUT that never switches gives a failing width and centre
 let vh_mv = 0
@@ -37,17 +41,51 @@ let vl_mv = 0
 let width_mv = 0
 let centre_mv = 1000
 let vds_flip_mv = 0
+
+* swept thresholds
+save v(vdd) v(inp) v(inm) v(out)
+tran 0.1u 4055u 0 1u
+let half = vecmax(v(vdd))/2
+let input = v(inp) - v(inm)
+let start = vecmax(v(out)*(time ge 45u)*(time le 50u))
+let top = vecmin(v(out)+10*((time lt 2045u)+(time gt 2050u)))
+let finish = vecmax(v(out)*(time ge 4050u))
 if start lt half and top gt half and finish lt half
-  meas tran upper find input when v(out)=$&half rise=1 from=50u
-  meas tran lower find input when v(out)=$&half fall=1 from=2050u
-  meas tran pair_vds find drain when v(out)=$&half rise=1 from=50u
-  let vh_mv = 1000*upper
-  let vl_mv = 1000*lower
-  let width_mv = vh_mv - vl_mv
-  let centre_mv = (vh_mv + vl_mv)/2
-  let vds_flip_mv = 1000*pair_vds
+  meas tran upper_swept find input when v(out)=$&half rise=1 from=50u
+  meas tran lower_swept find input when v(out)=$&half fall=1 from=2050u
+  let width_swept_mv = 1000*(upper_swept - lower_swept)
+  let up_from = upper_swept - 0.005
+  let down_from = lower_swept + 0.005
+  let swept = 1
 end
-print vh_mv vl_mv width_mv centre_mv vds_flip_mv
+
+* static thresholds
+if swept
+  alterparam coarse = 0
+  alterparam fine = 1
+  alterparam up_from = $&up_from
+  alterparam down_from = $&down_from
+  reset
+  save v(vdd) v(inp) v(inm) v(out) v(xdut.xcore.a) v(xdut.xcore.tail)
+  tran 0.1u 1490u 0 1u
+  let half = vecmax(v(vdd))/2
+  let input = v(inp) - v(inm)
+  let drain = v(xdut.xcore.a) - v(xdut.xcore.tail)
+  let start = vecmax(v(out)*(time ge 45u)*(time le 61u))
+  let top = vecmin(v(out)+10*((time lt 755u)+(time gt 771u)))
+  let finish = vecmax(v(out)*(time ge 1465u))
+  if start lt half and top gt half and finish lt half
+    meas tran upper find input when v(out)=$&half rise=1 from=61u
+    meas tran lower find input when v(out)=$&half fall=1 from=771u
+    meas tran pair_vds find drain when v(out)=$&half rise=1 from=61u
+    let vh_mv = 1000*upper
+    let vl_mv = 1000*lower
+    let width_mv = vh_mv - vl_mv
+    let centre_mv = (vh_mv + vl_mv)/2
+    let vds_flip_mv = 1000*pair_vds
+  end
+end
+print vh_mv vl_mv width_mv centre_mv vds_flip_mv width_swept_mv
 .endc
 
 .end

@@ -21,7 +21,12 @@ rinm inm_src inm 10k
 * because a faster sweep reads the window several mV wide
 vsweep sweep 0 pwl(0 {sweep_lo} 60u {sweep_lo} 65u {vth+0.005} 465u {sweep_hi} 470u {vth-0.005} 870u {sweep_lo})
 
-* second run
+* second run, PD low: static V_H and V_L at 0.01 mV/us, from 5 mV short of the swept ones
+.param up_from=0 down_from=0 span=0.007
+vfine fine 0 pwl(0 {sweep_lo} 60u {sweep_lo} 65u {vth+up_from} 765u {vth+up_from+span}
++ 775u {vth+down_from} 1475u {vth+down_from-span} 1485u {sweep_lo})
+
+* third run
 *   60 to 160 us   PD pulse with INP 50 mV below V_L
 *   210 us         crossing to V_H + 20 mV
 *   260 us         INP back inside the window at V_H - 10 mV, OUT stays high
@@ -29,10 +34,10 @@ vsweep sweep 0 pwl(0 {sweep_lo} 60u {sweep_lo} 65u {vth+0.005} 465u {sweep_hi} 4
 vstep step 0 pwl(0 {below} 210u {below} 210.01u {cross} 260u {cross} 260.01u {inside})
 vpdwave pdwave 0 pwl(0 0 60u 0 60.01u {vdd} 160u {vdd} 160.01u 0 300u 0 300.01u {vdd} 400u {vdd} 400.01u 0)
 
-* bench switch between the two runs
-.param second=0
-einp inp_src 0 vol='second > 0.5 ? v(step) : v(sweep)'
-epd pd 0 vol='second > 0.5 ? v(pdwave) : 0'
+* bench switch between the three runs
+.param stage=0
+einp inp_src 0 vol='stage > 1.5 ? v(step) : (stage > 0.5 ? v(fine) : v(sweep))'
+epd pd 0 vol='stage > 1.5 ? v(pdwave) : 0'
 rinp inp_src inp 1meg
 
 xdut vdd vss inp inm vref pd out duffel_trip
@@ -42,7 +47,7 @@ xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
 set num_threads=1
 save v(inp) v(inm) v(out) v(vdd)
 
-* thresholds
+* swept thresholds
 tran 0.1u 870u 0 1u
 meas tran vdd_end find v(vdd) at=870u
 let half = vdd_end/2
@@ -52,6 +57,30 @@ meas tran t_h when v(out)=$&half rise=1 from=60u
 meas tran t_l when v(out)=$&half fall=1 from=465u
 if t_h < 0 or t_l < 0
   echo "wake: OUT did not switch during the threshold sweep"
+  quit 1
+end
+meas tran inp_h find v(inp) at=$&t_h
+meas tran inm_h find v(inm) at=$&t_h
+meas tran inp_l find v(inp) at=$&t_l
+meas tran inm_l find v(inm) at=$&t_l
+let up_from = inp_h - inm_h - 0.005
+let down_from = inp_l - inm_l + 0.005
+
+* static thresholds
+alterparam up_from = $&up_from
+alterparam down_from = $&down_from
+alterparam stage = 1
+reset
+save v(inp) v(inm) v(out) v(vdd)
+tran 0.1u 1490u 0 1u
+meas tran vdd_end find v(vdd) at=1490u
+let half = vdd_end/2
+let t_h = -1
+let t_l = -1
+meas tran t_h when v(out)=$&half rise=1 from=60u
+meas tran t_l when v(out)=$&half fall=1 from=765u
+if t_h lt 66e-6 or t_h gt 765e-6 or t_l lt 776e-6 or t_l gt 1475e-6
+  echo "wake: OUT did not switch inside the slow sweeps"
   quit 1
 end
 meas tran inp_h find v(inp) at=$&t_h
@@ -68,7 +97,7 @@ let vh_new = vh_mv/1e3
 let vl_new = vl_mv/1e3
 alterparam vh = $&vh_new
 alterparam vl = $&vl_new
-alterparam second = 1
+alterparam stage = 2
 reset
 save v(inp) v(inm) v(out) v(vdd)
 tran 0.1u 520u
