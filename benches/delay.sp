@@ -43,6 +43,9 @@ let high = 0
 let rise_us = 1000
 let fall_us = 1000
 
+* Thresholds are read 2 us before OUT switches. The flip couples back through
+* the pair's C_gd and kicks INP by several mV through its 1 MOhm source.
+
 * swept thresholds
 tran 0.1u 4055u 0 1u
 let half = vecmax(v(vdd))/2
@@ -51,8 +54,12 @@ let start = vecmax(v(out)*(time ge 45u)*(time le 50u))
 let top = vecmin(v(out)+10*((time lt 2045u)+(time gt 2050u)))
 let finish = vecmax(v(out)*(time ge 4050u))
 if start lt half and top gt half and finish lt half
-  meas tran upper_swept find input when v(out)=$&half rise=1 from=50u
-  meas tran lower_swept find input when v(out)=$&half fall=1 from=2050u
+  meas tran swept_rise when v(out)=$&half rise=1 from=50u
+  meas tran swept_fall when v(out)=$&half fall=1 from=2050u
+  let swept_rise = swept_rise - 2u
+  let swept_fall = swept_fall - 2u
+  meas tran upper_swept find input at=$&swept_rise
+  meas tran lower_swept find input at=$&swept_fall
   let up_from = upper_swept - 0.005
   let down_from = lower_swept + 0.005
   let swept = 1
@@ -73,8 +80,12 @@ if swept
   let top = vecmin(v(out)+10*((time lt 755u)+(time gt 771u)))
   let finish = vecmax(v(out)*(time ge 1465u))
   if start lt half and top gt half and finish lt half
-    meas tran upper find input when v(out)=$&half rise=1 from=61u
-    meas tran lower find input when v(out)=$&half fall=1 from=771u
+    meas tran static_rise when v(out)=$&half rise=1 from=61u
+    meas tran static_fall when v(out)=$&half fall=1 from=771u
+    let static_rise = static_rise - 2u
+    let static_fall = static_fall - 2u
+    meas tran upper find input at=$&static_rise
+    meas tran lower find input at=$&static_fall
     let low = lower - 0.02
     let high = upper + 0.02
     let found = 1

@@ -47,6 +47,9 @@ xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
 set num_threads=1
 save v(inp) v(inm) v(out) v(vdd)
 
+* Thresholds are read 2 us before OUT switches. The flip couples back through
+* the pair's C_gd and kicks INP by several mV through its 1 MOhm source.
+
 * swept thresholds
 tran 0.1u 870u 0 1u
 meas tran vdd_end find v(vdd) at=870u
@@ -59,6 +62,8 @@ if t_h < 0 or t_l < 0
   echo "wake: OUT did not switch during the threshold sweep"
   quit 1
 end
+let t_h = t_h - 2u
+let t_l = t_l - 2u
 meas tran inp_h find v(inp) at=$&t_h
 meas tran inm_h find v(inm) at=$&t_h
 meas tran inp_l find v(inp) at=$&t_l
@@ -83,6 +88,8 @@ if t_h lt 66e-6 or t_h gt 765e-6 or t_l lt 776e-6 or t_l gt 1475e-6
   echo "wake: OUT did not switch inside the slow sweeps"
   quit 1
 end
+let t_h = t_h - 2u
+let t_l = t_l - 2u
 meas tran inp_h find v(inp) at=$&t_h
 meas tran inm_h find v(inm) at=$&t_h
 meas tran inp_l find v(inp) at=$&t_l

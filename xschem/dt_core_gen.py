@@ -25,9 +25,11 @@ spiceprefix=X"""
 
 # group title, column x, then rows of (name, symbol, nets, size, reason)
 # nets: MOS (drain, gate, source, body); capacitor (top, bottom)
-UNIT_P = (6, 1)
+# cell unit: W/L 6 sets V_SG and so the pair's headroom, L 0.5 keeps A and B near 65 fF
+UNIT_P = (3, 0.5)
 UNIT_TAIL = (1, 8)
 UNIT_PAIR = (2, 4)
+TAIL_UNITS = 5
 INV = (0.42, 0.5)
 SWITCH = (0.42, 0.15)
 
@@ -40,22 +42,22 @@ def group(title, x, y, rows):
 
 group("tail mirror", 0, 0, [
     ("MTD", NFET, ("IBIAS", "IBIAS", "VSS", "VSS"), UNIT_TAIL, "W/L 1/8: long diode for the 25 nA of IBIAS"),
-    *[(f"MT{i}", NFET, ("TAIL", "IBIAS", "VSS", "VSS"), UNIT_TAIL, "4 units of the diode: I0 = 100 nA") for i in range(1, 5)],
+    *[(f"MT{i}", NFET, ("TAIL", "IBIAS", "VSS", "VSS"), UNIT_TAIL, "5 units of the diode: I0 = 125 nA") for i in range(1, TAIL_UNITS + 1)],
     ("MTOFF", NFET, ("IBIAS", "PD", "VSS", "VSS"), (0.42, 1), "PD: mirror gate to VSS, L 1 for low leakage"),
 ])
 group("input pair", 700, 0, [
-    *[(f"MP{i}", LVT, ("A", "INP", "TAIL", "VSS"), UNIT_PAIR, "W/L 2/4, 4 per side: IC about 0.04 at I0/2") for i in range(1, 5)],
-    *[(f"MM{i}", LVT, ("B", "INM", "TAIL", "VSS"), UNIT_PAIR, "W/L 2/4, 4 per side: IC about 0.04 at I0/2") for i in range(1, 5)],
+    *[(f"MP{i}", LVT, ("A", "INP", "TAIL", "VSS"), UNIT_PAIR, "W/L 2/4, 4 per side: IC about 0.05 at I0/2") for i in range(1, 5)],
+    *[(f"MM{i}", LVT, ("B", "INM", "TAIL", "VSS"), UNIT_PAIR, "W/L 2/4, 4 per side: IC about 0.05 at I0/2") for i in range(1, 5)],
 ])
 group("hysteresis cell", 1400, 0, [
-    *[(f"MLA{i}", PFET, ("A", "A", "VDD", "VDD"), UNIT_P, "unit 6/1: diode of A, 2 units") for i in range(1, 3)],
-    *[(f"MCA{i}", PFET, ("A", "B", "VDD", "VDD"), UNIT_P, "unit 6/1: cross into A, 4 units, r_h = 2") for i in range(1, 5)],
-    *[(f"MLB{i}", PFET, ("B", "B", "VDD", "VDD"), UNIT_P, "unit 6/1: diode of B, 2 units") for i in range(1, 3)],
-    *[(f"MCB{i}", PFET, ("B", "A", "VDD", "VDD"), UNIT_P, "unit 6/1: cross into B, 4 units, r_h = 2") for i in range(1, 5)],
+    *[(f"MLA{i}", PFET, ("A", "A", "VDD", "VDD"), UNIT_P, "diode of A, 2 units") for i in range(1, 3)],
+    *[(f"MCA{i}", PFET, ("A", "B", "VDD", "VDD"), UNIT_P, "cross into A, 4 units: r_h = 2") for i in range(1, 5)],
+    *[(f"MLB{i}", PFET, ("B", "B", "VDD", "VDD"), UNIT_P, "diode of B, 2 units") for i in range(1, 3)],
+    *[(f"MCB{i}", PFET, ("B", "A", "VDD", "VDD"), UNIT_P, "cross into B, 4 units: r_h = 2") for i in range(1, 5)],
 ])
 group("output stage", 2100, 0, [
-    ("M01", PFET, ("Y", "A", "VDD", "VDD"), UNIT_P, "one unit: 1/2 of diode A, faster Y than 1/4"),
-    ("MA", PFET, ("DOWN", "B", "VDD", "VDD"), UNIT_P, "one unit: 1/2 of diode B, faster Y than 1/4"),
+    ("M01", PFET, ("Y", "A", "VDD", "VDD"), UNIT_P, "one cell unit: 1/2 of diode A, faster Y than 1/4"),
+    ("MA", PFET, ("DOWN", "B", "VDD", "VDD"), UNIT_P, "one cell unit: 1/2 of diode B, faster Y than 1/4"),
     ("MDD", NFET, ("DOWN", "DOWN", "VSS", "VSS"), (0.5, 1), "W/L 0.5/1: small gate, quick DOWN node"),
     ("M02", NFET, ("Y", "DOWN", "VSS", "VSS"), (0.5, 1), "as MDD: 1:1 pull-down"),
     ("MYP", PFET, ("Y_B", "Y", "VDD", "VDD"), INV, "L 0.5: low pfet leakage at ff_hot"),
@@ -69,12 +71,13 @@ group("power-down and wake", 2800, 0, [
     ("MHR", PFET, ("HOLD", "READY", "VDD", "VDD"), (0.42, 1), "HOLD high while READY low, L 1"),
     ("MHP", PFET, ("HOLD", "PD_B", "VDD", "VDD"), (0.42, 1), "HOLD high while PD high, L 1"),
     ("MHS", NFET, ("HOLD", "READY", "RELEASE", "VSS"), (0.42, 1), "READY enables the discharge"),
-    ("MHC1", NFET, ("RELEASE", "IBIAS", "COPY", "VSS"), UNIT_TAIL, "2 tail units in series: about I0/8"),
-    ("MHC2", NFET, ("COPY", "IBIAS", "VSS", "VSS"), UNIT_TAIL, "2 tail units in series: about I0/8"),
+    ("MHC1", NFET, ("RELEASE", "IBIAS", "COPY", "VSS"), UNIT_TAIL, "2 tail units in series: about IBIAS/2"),
+    ("MHC2", NFET, ("COPY", "IBIAS", "VSS", "VSS"), UNIT_TAIL, "2 tail units in series: about IBIAS/2"),
     ("CHOLD", MIM, ("HOLD", "VSS"), (5, 5), "50 fF: HOLD falls a few us after the tail starts"),
     ("MHIP", PFET, ("HOLD_B", "HOLD", "VDD", "VDD"), INV, "L 0.5: low pfet leakage at ff_hot"),
     ("MHIN", NFET, ("HOLD_B", "HOLD", "VSS", "VSS"), INV, "L 0.5 to match its pfet"),
     ("MCLA", PFET, ("A", "HOLD_B", "VDD", "VDD"), (0.42, 0.5), "A clamp while HOLD high, well over I0"),
+    ("MCLB", PFET, ("B", "VDD", "VDD", "VDD"), (0.42, 0.5), "dummy clamp: B sees the junction of MCLA"),
     ("MCLY", NFET, ("Y", "HOLD", "VSS", "VSS"), SWITCH, "Y clamp while HOLD high"),
 ])
 group("wire loads", 3500, 0, [
