@@ -32,16 +32,18 @@ let level = 0
 let offset = 0
 let sign = 1
 let resolve_us = 0
+let pass = 0
 
-* symmetric level, found with no input twice over
-tran 0.01u 1u 0 0.01u
-let level = mean(v(xdut.xcore.a)*(time ge 0.9u)+v(xdut.xcore.b)*(time ge 0.9u))/(2*mean(time ge 0.9u))
-alterparam level = $&level
-reset
-tran 0.01u 1u 0 0.01u
-let level = mean(v(xdut.xcore.a)*(time ge 0.45u)*(time le 0.55u)+v(xdut.xcore.b)*(time ge 0.45u)*(time le 0.55u))
-let level = level/(2*mean((time ge 0.45u)*(time le 0.55u)))
-alterparam level = $&level
+* symmetric level, from short runs with no input, each started from the
+* mean of A and B late in the one before. The cell drifts off its symmetric
+* state within a microsecond, so a longer run would read a resolved cell.
+while pass lt 4
+  tran 0.01u 0.2u 0 0.01u
+  let level = mean((v(xdut.xcore.a)+v(xdut.xcore.b))*(time ge 0.1u))/(2*mean(time ge 0.1u))
+  alterparam level = $&level
+  reset
+  let pass = pass + 1
+end
 
 * release with +0.5 mV and then -0.5 mV
 while sign gt -2
