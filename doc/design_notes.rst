@@ -47,10 +47,11 @@ the 100 nA of the plan. Settling stays well inside its limit.
 Comparator core (dt_core)
 -------------------------
 
-The tail is four units of the 1/8 nfet diode that takes IBIAS, so I0 is
-100 nA. The pair is nfet_01v8_lvt, four 2/4 units a side, at an inversion
-coefficient of about 0.04. The cell uses one pfet_01v8 unit of 6/1, two per
-diode and four per cross-coupled device.
+The tail is five units of the 1/8 nfet diode that takes IBIAS, so I0 is
+125 nA. The pair is nfet_01v8_lvt, four 2/4 units a side, at an inversion
+coefficient of about 0.05. The cell uses one pfet_01v8 unit of 3/0.5, two per
+diode and four per cross-coupled device, and M01 and MA are one unit each. A
+dummy clamp MCLB (gate at VDD) gives B the same junction as MCLA gives A.
 
 Failures met:
 
@@ -66,18 +67,25 @@ Failures met:
   0.06 nA.
 * **Slow DOWN node.** An nfet diode and M02 of 1/4 loaded DOWN with tens of
   fF and cost 0.35 us on the falling edge. Both are now 0.5/1.
-* **Cell nodes over 100 fF.** Six 6/1 units sit on each cell node, so node A
-  reads 193 to 217 fF when off and node B 147 to 151 fF when conducting (AC
-  current into each node at 100 MHz, scratch deck). The plan's 100 fF cannot
-  be reached with units of that size. It is not a row of the specification,
-  and the delay rows hold the consequence.
+* **Cell nodes over 100 fF.** With the first cut's 6/1 units, node A read
+  193 to 217 fF when off and node B 147 to 151 fF when conducting (AC current
+  into each node at 100 MHz, scratch deck), and the delay at 20 mV overdrive
+  was 3.6 to 3.8 us at tt. The cell was resized before layout. At a fixed W/L
+  of 6 the gate area goes with L squared, so 3/0.5 units bring the nodes to
+  51 to 66 fF at tt, CWA and CWB included. A fifth tail unit (I0 = 125 nA)
+  brings the delay to 1.29 us rise and 1.34 us fall at tt, 1.54 us at worst,
+  for 270 nA of supply current. The costs are a window about 1.5 mV narrower
+  (41.1 mV static at ss_cold, vth = 1.1 V) and an offset sigma of 2.23 mV
+  against 1.68 mV. The sigma of the width in the same 30-sample run is
+  4.0 mV against 2.0 mV. These figures come from ``signoff sim`` runs of hyst,
+  delay, iq and the 30-sample hyst run on the schematic.
 
 Wake and power-down
 -------------------
 
 PD pulls the tail mirror gate to VSS. A node HOLD is pulled up while PD is
 high or READY is low, and is discharged by two tail units in series (about
-I0/8) behind a READY switch, into 50 fF of cap_mim_m3_1. While HOLD is high,
+IBIAS/2) behind a READY switch, into 50 fF of cap_mim_m3_1. While HOLD is high,
 node A is clamped to VDD and Y to VSS. HOLD falls about 8 us after READY at
 tt (10 us at ss_cold, 6 us at ff_hot), so the clamp on A opens only once the
 tail current flows through B's diode.
@@ -88,7 +96,12 @@ tail current flows through B's diode.
   OUT went to 100.2 % of VDD at tt, ss_cold and ff_hot, a false wake flag on
   every release. With the tail-current copy, the same run peaks at 0.0007 %
   (tt), 0.73 % (ss_cold) and 0.0005 % (ff_hot). The planted fault
-  ``tests/faults/clamp_released_by_ready.patch`` keeps this case in CI.
+  ``tests/faults/clamp_released_by_ready.patch`` kept this case in CI for the
+  first cut. With the resized core the same slip peaks at only 0.14 to
+  0.84 %, so the fault is no longer caught. When PD rises with OUT high, A is
+  clamped and the tail current that still flows pulls B about 0.4 V below A
+  within microseconds, so the cell wakes low even when the clamp opens with
+  READY.
 * **Y during a supply ramp.** A copy whose Y clamp followed PD alone was run
   through biasstart. OUT peaked at 3.70 %, 5.58 % and 2.02 % of VDD at tt,
   ss_cold and ff_hot, the same as with the clamp on HOLD. The peak comes from
@@ -101,9 +114,22 @@ Benches
 * **Thresholds from a fast sweep.** At 1 mV/us the window read 63.7 mV at tt
   against 48.8 mV at 0.1 mV/us, because the cell flips slowly near its fold.
   The first wake bench took V_H at 1 mV/us, which read about 7 mV high and put
-  its in-window case only 3 mV inside the window. hyst and delay sweep at
-  0.1 mV/us, and wake reaches INM +- 5 mV quickly and then sweeps at
-  0.1 mV/us.
+  its in-window case only 3 mV inside the window. hyst, delay and wake now
+  take the static thresholds from a second transient that starts 5 mV short
+  of each threshold of a 0.1 mV/us sweep and passes it at 0.01 mV/us. Once
+  against 0.005 mV/us, the width moved by 0.07 mV (tt and ss_cold), so the
+  0.01 mV/us reading lies within about 0.2 mV of the static width. hyst also
+  prints the swept width (``width_swept_mv``).
+* **Input kick at the flip.** The flip of the cell couples back through the
+  C_gd of the INP devices and kicks INP by up to 4 mV for about a microsecond
+  through its 1 MOhm source. A threshold read when OUT crosses VDD/2 fell
+  inside the kick and scattered by up to 1.2 mV. The benches read INP 2 us
+  earlier, which costs 0.02 mV on the slow sweep.
+* **Symmetric level of a fast cell.** cellstart first found the symmetric
+  level from 1 us runs. The resized cell resolves within that time, so the
+  level read 1.44 V at ff_hot against 1.38 V, and the release from it woke
+  the cell the wrong way for +0.5 mV. The level now comes from four 0.2 us
+  runs, each started from the mean of A and B late in the one before.
 * **Power-up kick on INP.** At vth = 1.1 V the supply ramp lifts INP above
   INM for about 0.3 us through its 1 MOhm source, and func first counted that
   as an input crossing with no OUT edge. The func measurement now counts INP
@@ -120,7 +146,9 @@ Crossings outside CI
 The block benches were also run once at supply and temperature crossings, on
 the same decks with model headers written by hand in scratch folders, because
 ``signoff sim --at vdd=...`` stopped with "dt_bias has no schematic" before
-``[library] schematic`` was set. These runs are not repeated by CI.
+``[library] schematic`` was set. These runs are not repeated by CI. They were
+made on the first cut (6/1 cell units, I0 = 100 nA, thresholds read at the
+crossing of a 0.1 mV/us sweep) and have not been repeated since the resize.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +189,8 @@ Review figures
      - 1 at vth = 0.7 and 1.1 V
      - wake, ss_cold, schematic
    * - pair V_DS at the flip point, ss_cold, 1.62 V, vth = 1.1 V
-     - 126.6 mV (4 U_T is 94 mV at 0 C)
-     - hyst, ss_cold, vth = 1.1 V, schematic (``vds_flip_mv``)
+     - 154.3 mV (4 U_T is 94 mV at 0 C)
+     - hyst, ss_cold, vth = 1.1 V, schematic (``vds_flip_mv``, read 0.2 mV past the static V_H)
    * - hysteresis width at ff_hot, vth = 1.1 V
-     - 53.07 mV
+     - 49.89 mV static (50.39 mV at 0.1 mV/us)
      - hyst, ff_hot, vth = 1.1 V, schematic

@@ -1,7 +1,7 @@
 # duffel-trip
 
 duffel-trip is a nanopower continuous-time threshold comparator macro for
-SKY130. It draws about 230 nA from 1.8 V and raises OUT when a sensor node on
+SKY130. It draws about 270 nA from 1.8 V and raises OUT when a sensor node on
 INP crosses a threshold set on INM. The hysteresis comes straight from the
 four-transistor hysteresis cell ("Comparators", section 1.2), driven by a
 weak-inversion nfet_01v8_lvt pair with no preamplifier, so the window is set
@@ -50,34 +50,35 @@ of both is shown.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| hysteresis width | 30 to 80 mV | 43.8 mV (54.1 mV at ff_hot) | ss_cold, vth 1.1 V | schematic |
-| offset, sigma of 30 samples | at most 8 mV | 1.67 mV | tt | schematic |
-| delay_rise | at most 5 us | 4.29 us | ss_cold, vth 0.7 V | schematic |
-| delay_fall | at most 5 us | 4.49 us | ss_cold, vth 0.7 V | schematic |
-| delay, goal | at most 2 us | 3.64 us rise, 3.84 us fall (missed) | tt | schematic |
-| supply_current | at most 600 nA, goal 300 nA | 231.5 nA | tt | schematic |
+| hysteresis width (static) | 30 to 80 mV | 41.1 mV (50.8 mV at ff_hot) | ss_cold, vth 1.1 V | schematic |
+| offset, sigma of 30 samples | at most 8 mV | 2.23 mV | tt | schematic |
+| delay_rise | at most 5 us | 1.49 us | ss_cold, vth 0.7 V | schematic |
+| delay_fall | at most 5 us | 1.54 us | ss_cold, vth 0.7 V | schematic |
+| delay, goal | at most 2 us | 1.29 us rise, 1.29 us fall (met) | tt | schematic |
+| supply_current | at most 600 nA, goal 300 nA | 270.4 nA | tt | schematic |
 | powerdown_current | at most 10 nA | 0.19 nA | ff_hot | schematic |
-| wake_glitch | at most 10 % of VDD | 0.000004 % | ff_hot, vth 1.1 V | schematic |
+| wake_glitch | at most 10 % of VDD | 0.000004 % | ss_cold, vth 1.1 V | schematic |
 | wake_detect | 1 | 1 | every corner | schematic |
 | loop_phase_margin | at least 55 deg | 76.8 deg | ff_hot | schematic |
 | bias_startup | at most 40 us | 22.4 us | ss_cold | schematic |
-| cell_startup | at most 20 us | 4.70 us | ss_cold | schematic |
+| cell_startup | at most 20 us | 1.45 us | ss_cold | schematic |
 | function_typical, function | 1 | 1 | every corner | schematic |
-| wake_in_window (own row) | at most 10 % of VDD | 0.73 % | ss_cold | schematic |
-| ramp_glitch (own row) | at most 10 % of VDD | 5.58 % | ss_cold | schematic |
+| wake_in_window (own row) | at most 10 % of VDD | 0.81 % | ss_cold, vth 0.7 V | schematic |
+| ramp_glitch (own row) | at most 10 % of VDD | 5.56 % | ss_cold | schematic |
 | model_hysteresis | at most 10 % | not built | | model |
 
-Both thresholds, from the hyst bench (0.1 mV/us triangle at the INP pin, in mV
-from INM), in the same run:
+Both static thresholds, from the hyst bench (INP swept past each threshold at
+0.01 mV/us, in mV at the INP pin from INM), in the same run. The last column
+is the width read from the 0.1 mV/us triangle that comes first.
 
-| corner | vth | V_H | V_L | width | centre |
-|---|---|---|---|---|---|
-| tt | 0.7 V | 24.7 | -23.8 | 48.6 | 0.44 |
-| tt | 1.1 V | 24.1 | -23.3 | 47.4 | 0.39 |
-| ss_cold | 0.7 V | 23.0 | -22.3 | 45.3 | 0.39 |
-| ss_cold | 1.1 V | 22.1 | -21.7 | 43.8 | 0.24 |
-| ff_hot | 0.7 V | 27.6 | -26.6 | 54.1 | 0.49 |
-| ff_hot | 1.1 V | 27.0 | -26.1 | 53.1 | 0.48 |
+| corner | vth | V_H | V_L | width | centre | width at 0.1 mV/us |
+|---|---|---|---|---|---|---|
+| tt | 0.7 V | 22.7 | -22.7 | 45.4 | -0.02 | 45.9 |
+| tt | 1.1 V | 22.3 | -22.3 | 44.6 | -0.03 | 45.2 |
+| ss_cold | 0.7 V | 21.0 | -21.0 | 42.0 | -0.02 | 42.7 |
+| ss_cold | 1.1 V | 20.5 | -20.6 | 41.1 | -0.03 | 41.6 |
+| ff_hot | 0.7 V | 25.4 | -25.4 | 50.8 | -0.02 | 51.2 |
+| ff_hot | 1.1 V | 24.9 | -25.0 | 49.9 | -0.02 | 50.4 |
 
 ngspice drops the temperature coefficient of res_xhigh_po, so silicon will
 have R about 6 % higher at 0 C and 11 % lower at 70 C than simulated, and every
@@ -109,4 +110,7 @@ missing.
 `signoff` is the project's sign-off tool, and only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, which `make check` prints. At present the run ends
-OPEN, because the model and the layout are not built.
+FAIL. Every row passes or is pending (the model and the layout are not built),
+but the planted fault clamp_released_by_ready is no longer caught by the
+resized core, whose node B falls far enough during PD that the cell wakes low
+even when the clamp opens with READY (design notes, wake and power-down).
