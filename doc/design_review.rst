@@ -39,8 +39,9 @@ First review
      - A V_SG rule at ss_cold forced either lvt cell devices (window of 18 mV at
        ff_hot) or W/L near 450 (40 us flip).
      - serious
-     - Cell, M01 and MA are pfet_01v8 at W/L 6 to 40 with L of at least 1 um,
-       sized on the pair's V_DS at the flip point.
+     - Cell, M01 and MA are pfet_01v8 at W/L 6, sized on the pair's V_DS at
+       the flip point. The units were first 6/1 and are now 3/0.5, to bring
+       the delay down.
      - ``hysteresis`` at ff_hot and ``delay_rise`` at ss_cold, vth 1.1 V
    * - R4
      - A start-up leg stuck on still lets V(VR) settle, so a settling test on
