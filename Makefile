@@ -13,7 +13,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_BENCHES := func hyst delay iq
 
-.PHONY: all netlist sim test check venv clean
+.PHONY: all netlist layout layout-plot sim test check venv clean
 
 all: netlist
 
@@ -34,6 +34,29 @@ build/xschem/lvs/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | $(XSCHEM_H
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' -o $(@D) -N $(@F) $<
 	grep -q '^\.subckt $*' $@
 
+# dt_core layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/dt_core.gds
+
+# Magic returns 0 even when the script stops on an error, so the GDS is removed
+# first and the log is searched.
+build/layout/dt_core.gds: layout/dt_core.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/dt_core.log 2>&1
+	@if [ ! -s $@ ] || grep -q '^Error' build/layout/dt_core.log; then \
+	  grep -v '^Diagnostic' build/layout/dt_core.log | tail -n 20; rm -f $@; exit 1; \
+	fi
+	@grep '^dt_core size' build/layout/dt_core.log
+
+layout-plot: doc/plots/dt_core_layout.png
+
+doc/plots/dt_core_layout.png: build/layout/dt_core.gds layout/plot_layout.py
+	mkdir -p $(@D)
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
 # main benches at typical
 sim: netlist venv
 	mkdir -p build/sim
@@ -51,7 +74,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs
-check: netlist test
+check: netlist layout test
 	signoff lock
 	@status=0; \
 	for config in $(CONFIGS); do \

@@ -75,6 +75,7 @@ group("power-down and wake", 2800, 0, [
     ("MHIP", PFET, ("HOLD_B", "HOLD", "VDD", "VDD"), INV, "L 0.5: low pfet leakage at ff_hot"),
     ("MHIN", NFET, ("HOLD_B", "HOLD", "VSS", "VSS"), INV, "L 0.5 to match its pfet"),
     ("MCLA", PFET, ("A", "HOLD_B", "VDD", "VDD"), (0.42, 0.5), "A clamp while HOLD high, well over I0"),
+    ("MCLB", PFET, ("B", "VDD", "VDD", "VDD"), (0.42, 0.5), "dummy clamp: B sees the junction of MCLA"),
     ("MCLY", NFET, ("Y", "HOLD", "VSS", "VSS"), SWITCH, "Y clamp while HOLD high"),
 ])
 group("wire loads", 3500, 0, [

@@ -1,0 +1,686 @@
+# dt_core layout: magic -dnull -noconsole -rcfile sky130A.magicrc layout/dt_core.tcl
+
+# device sizes, W and L in um
+set size(cell)   {6 1}
+set size(pair)   {2 4}
+set size(tail)   {1 8}
+set size(clamp)  {0.42 0.5}
+set size(inv)    {0.42 0.5}
+set size(hold)   {0.42 1}
+set size(down)   {0.5 1}
+set size(switch) {0.42 0.15}
+set size(cap)    {5 5}
+
+# unit counts
+set count(diode) 2
+set count(cross) 4
+set count(pair)  4
+set count(tail)  4
+
+set out_gds [expr {[info exists env(DT_CORE_GDS)] ? $env(DT_CORE_GDS) : "build/layout/dt_core.gds"}]
+
+# sizes as reals, so that halves are never rounded
+proc dims {group} {
+    global size
+    lassign $size($group) w l
+    return [list [expr {double($w)}] [expr {double($l)}]]
+}
+
+# geometry helpers, all in um
+proc on_grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc setbox {x1 y1 x2 y2} {
+    set left [on_grid [expr {min($x1, $x2)}]]
+    set right [on_grid [expr {max($x1, $x2)}]]
+    set bottom [on_grid [expr {min($y1, $y2)}]]
+    set top [on_grid [expr {max($y1, $y2)}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y {width 0.28}} {
+    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+}
+
+proc via1 {x y} {
+    setbox [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    setbox [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    setbox [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+}
+
+proc via12 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc tap_line {kind x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    if {$kind eq "n"} {
+        paint nsc
+        set implant nsd
+    } else {
+        paint psc
+        set implant psd
+    }
+    pushbox
+    if {abs($x2 - $x1) > abs($y2 - $y1)} {
+        box grow e 0.08um
+        box grow w 0.08um
+        paint li
+        box grow n 0.04um
+        box grow s 0.04um
+        box grow e 0.04um
+        box grow w 0.04um
+    } else {
+        box grow n 0.08um
+        box grow s 0.08um
+        paint li
+        box grow n 0.04um
+        box grow s 0.04um
+        box grow e 0.04um
+        box grow w 0.04um
+    }
+    paint $implant
+    popbox
+    sky130::mcon_draw
+}
+
+# a ring of taps through the centre lines x1..x2, y1..y2
+proc tap_ring {kind x1 y1 x2 y2} {
+    set h 0.085
+    tap_line $kind [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
+    tap_line $kind [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+    tap_line $kind [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]
+    tap_line $kind [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+    foreach {xa ya xb yb} [list $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        vwire m1 $xa $ya $yb 0.23
+    }
+    foreach y [list $y1 $y2] {
+        hwire m1 $x1 $x2 $y 0.23
+    }
+}
+
+proc port_label {net layer x y} {
+    setbox $x $y $x $y
+    label $net c $layer
+    port make
+}
+
+# device cells, with the m1 of each terminal in the cell's own frame
+proc device {model w l} {
+    global devices
+    set key "$model $w $l"
+    if {[info exists devices($key)]} {
+        return $devices($key)
+    }
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 m 1 guard 0]
+    load $cell
+    set half [expr {$w / 2.0}]
+    set found [dict create]
+    foreach {side x1 y1 x2 y2} [list \
+            w -50 [expr {0.001 - $half}] -0.001 [expr {$half - 0.001}] \
+            e 0.001 [expr {0.001 - $half}] 50 [expr {$half - 0.001}] \
+            n -50 [expr {$half + 0.01}] 50 50 \
+            s -50 -50 50 [expr {-$half - 0.01}]] {
+        setbox $x1 $y1 $x2 $y2
+        select clear
+        select area metal1
+        set bounds {}
+        foreach value [select bbox] {
+            lappend bounds [magic::i2u $value]
+        }
+        dict set found $side $bounds
+    }
+    select clear
+    set devices($key) [list $cell $found]
+    return $devices($key)
+}
+
+# place a device centred at x y; orientation 0, 90 (clockwise) or h (mirrored)
+# returns the terminal boxes by side in the top cell's frame
+proc place {model w l x y {orient 0}} {
+    lassign [device $model $w $l] cell found
+    if {$orient eq "0"} {
+        getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
+    } else {
+        getcell $cell $orient child 0 0 parent [on_grid $x]um [on_grid $y]um
+    }
+    set result [dict create]
+    dict for {side bounds} $found {
+        lassign $bounds x1 y1 x2 y2
+        switch $orient {
+            0 {
+                set moved [list $side $x1 $y1 $x2 $y2]
+            }
+            h {
+                set mirror [dict get {w e e w n n s s} $side]
+                set moved [list $mirror [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+            }
+            90 {
+                set turned [dict get {w n e s n e s w} $side]
+                set moved [list $turned $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
+            }
+        }
+        lassign $moved to a b c d
+        dict set result $to [list [expr {$x + $a}] [expr {$y + $b}] [expr {$x + $c}] [expr {$y + $d}]]
+    }
+    return $result
+}
+
+proc cx {bounds} {
+    return [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]
+}
+
+proc cy {bounds} {
+    return [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]
+}
+
+proc x1 {bounds} { return [lindex $bounds 0] }
+proc y1 {bounds} { return [lindex $bounds 1] }
+proc x2 {bounds} { return [lindex $bounds 2] }
+proc y2 {bounds} { return [lindex $bounds 3] }
+
+# the unused pad of a short gate is below the m1 minimum area
+proc widen_pad {pad} {
+    set area [expr {([x2 $pad] - [x1 $pad]) * ([y2 $pad] - [y1 $pad])}]
+    if {$area < 0.09} {
+        rect m1 [x1 $pad] [expr {[y1 $pad] - 0.15}] [x2 $pad] [y2 $pad]
+    }
+}
+
+# vertical m1 from a gate pad to a track, with its via
+proc gate_to {pad y} {
+    set x [cx $pad]
+    if {$y > [cy $pad]} {
+        vwire m1 $x [y1 $pad] [expr {$y + 0.13}] 0.2
+    } else {
+        vwire m1 $x [expr {$y - 0.13}] [y2 $pad] 0.2
+    }
+    via1 $x $y
+}
+
+# m1 beside a strip, on its outer side, from the strip to y
+proc strip_to {strip side y} {
+    if {$side eq "w"} {
+        set x [expr {[x1 $strip] - 0.1}]
+    } else {
+        set x [expr {[x2 $strip] + 0.1}]
+    }
+    rect m1 [expr {$x - 0.1}] [expr {min($y, [y1 $strip] + 0.05)}] [expr {$x + 0.1}] [expr {max($y, [y2 $strip] - 0.05)}]
+    rect m1 [expr {min($x - 0.1, [x1 $strip])}] [y1 $strip] [expr {max($x + 0.1, [x2 $strip])}] [y2 $strip]
+    return $x
+}
+
+# make every device cell before drawing
+foreach group {cell pair tail clamp inv hold down switch} {
+    lassign [dims $group] w l
+    switch $group {
+        pair { set model nfet_01v8_lvt }
+        tail - down - switch { set model nfet_01v8 }
+        default { set model pfet_01v8 }
+    }
+    device $model $w $l
+}
+device nfet_01v8 {*}[dims inv]
+device nfet_01v8 {*}[dims hold]
+set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w [lindex [dims cap] 0] l [lindex [dims cap] 1]]
+
+cellname create dt_core
+load dt_core
+snap internal
+
+lassign [dims cell] cell_w cell_l
+lassign [dims pair] pair_w pair_l
+lassign [dims tail] tail_w tail_l
+lassign [dims cap] cap_w cap_l
+
+# hysteresis cell row
+set cell_pitch [expr {$cell_l + 1.2}]
+set cell_vdd [expr {max(1.2, $cell_w / 2 - 0.3)}]
+set track_a 0.6
+set track_b -0.6
+set cell_via [expr {$cell_w / 2 + 0.85}]
+set cell_ring [expr {$cell_w / 2 + 1.6}]
+set channel_down [expr {$cell_w / 2 + 2.6}]
+set channel_y [expr {$cell_w / 2 + 3.2}]
+set channel_hold_b [expr {$cell_w / 2 + 3.8}]
+
+set side_a {}
+set side_b {}
+for {set i 0} {$i < $count(cross) / 2} {incr i} {
+    lappend side_a CA
+    lappend side_b CB
+}
+set side_a [linsert $side_a [expr {[llength $side_a] / 2}] {*}[lrepeat [expr {$count(diode) / 2}] LA]]
+set side_b [linsert $side_b [expr {[llength $side_b] / 2}] {*}[lrepeat [expr {$count(diode) / 2}] LB]]
+set half {}
+foreach a $side_a b $side_b {
+    lappend half $a $b
+}
+set cell_row [concat {MCLB DUMMY MA} $half [lreverse $half] {M01 DUMMY MCLA}]
+set cell_units [llength $cell_row]
+set cell_left [expr {-($cell_units - 1) / 2.0 * $cell_pitch}]
+set cell_right [expr {-$cell_left}]
+set cell_ring_x [expr {$cell_right + 2.3}]
+
+# nets of each unit: drain gate
+set cell_nets [dict create LA {A A} CA {A B} LB {B B} CB {B A} M01 {Y A} MA {DOWN B} DUMMY {VDD VDD}]
+
+for {set i 0} {$i < $cell_units} {incr i} {
+    set kind [lindex $cell_row $i]
+    set x [expr {$cell_left + $i * $cell_pitch}]
+    if {$kind eq "MCLA"} {
+        set t [place pfet_01v8 {*}[dims clamp] $x $track_a]
+        via1 [cx [dict get $t w]] $track_a
+        hwire m1 [x1 [dict get $t e]] $cell_ring_x $track_a 0.3
+        gate_to [dict get $t n] $cell_via
+        via2 [cx [dict get $t n]] $cell_via
+        vwire m3 [cx [dict get $t n]] $cell_via $channel_hold_b
+        via2 [cx [dict get $t n]] $channel_hold_b
+        set hold_b_start [cx [dict get $t n]]
+        continue
+    }
+    if {$kind eq "MCLB"} {
+        set t [place pfet_01v8 {*}[dims clamp] $x $track_b]
+        via1 [cx [dict get $t e]] $track_b
+        hwire m1 [expr {-$cell_ring_x}] [x2 [dict get $t w]] $track_b 0.3
+        gate_to [dict get $t s] [expr {-$cell_vdd}]
+        continue
+    }
+    set t [place pfet_01v8 $cell_w $cell_l $x 0]
+    lassign [dict get $cell_nets $kind] drain gate
+    set west [dict get $t w]
+    set east [dict get $t e]
+    via1 [cx $east] $cell_vdd
+    via1 [cx $east] [expr {-$cell_vdd}]
+    switch $drain {
+        A { via1 [cx $west] $track_a }
+        B { via1 [cx $west] $track_b }
+        VDD {
+            via1 [cx $west] $cell_vdd
+            via1 [cx $west] [expr {-$cell_vdd}]
+        }
+        default {
+            set xs [strip_to $west w $cell_via]
+            via12 $xs $cell_via
+            if {$drain eq "Y"} {
+                vwire m3 $xs $cell_via $channel_y
+                via2 $xs $channel_y
+                set y_start $xs
+            } else {
+                vwire m3 $xs $cell_via $channel_down
+                via2 $xs $channel_down
+                set down_start $xs
+            }
+        }
+    }
+    switch $gate {
+        A { gate_to [dict get $t n] $track_a }
+        B { gate_to [dict get $t s] $track_b }
+        VDD { gate_to [dict get $t n] $cell_vdd }
+    }
+}
+
+# cell tracks, n-well and its ring
+foreach y [list $cell_vdd [expr {-$cell_vdd}]] {
+    hwire m2 [expr {-$cell_ring_x}] $cell_ring_x $y
+    via1 [expr {-$cell_ring_x}] $y
+    via1 $cell_ring_x $y
+}
+hwire m2 [expr {$cell_left - 0.2}] [expr {$cell_right + 0.2}] $track_a
+hwire m2 [expr {$cell_left - 0.2}] [expr {$cell_right + 0.2}] $track_b
+rect nwell [expr {-$cell_ring_x - 0.4}] [expr {-$cell_ring - 0.4}] [expr {$cell_ring_x + 0.4}] [expr {$cell_ring + 0.4}]
+tap_ring n [expr {-$cell_ring_x}] [expr {-$cell_ring}] $cell_ring_x $cell_ring
+
+# input pair, two rows
+set pair_pitch [expr {$pair_l + 1.2}]
+set pair_track [expr {min(0.6, $pair_w / 2 - 0.15)}]
+set pair_gate_near [expr {$pair_w / 2 + 0.9}]
+set pair_gate_far [expr {$pair_w / 2 + 1.5}]
+set pair_units [expr {$count(pair) + 2}]
+set pair_left [expr {-($pair_units - 1) / 2.0 * $pair_pitch}]
+set pair_right [expr {-$pair_left}]
+set pair_reach [expr {$pair_right + $pair_l / 2 + 0.3}]
+set ring_left [expr {-$pair_reach - 1.2}]
+set ring_middle [expr {$pair_reach + 1.2}]
+set riser_a [expr {$pair_reach + 0.7}]
+set riser_inm [expr {$riser_a + 1.0}]
+set riser_tail [expr {$riser_a + 2.0}]
+set riser_b [expr {-$riser_a}]
+set riser_inp [expr {-$riser_inm}]
+
+set ring_half [expr {max(($pair_w + 1.2) / 2 + $pair_w / 2 + 2.1, $tail_l / 2 + 0.9)}]
+set ring_top [expr {-$cell_ring - 1.5}]
+set row_mid [expr {$ring_top - $ring_half}]
+set ring_bottom [expr {$row_mid - $ring_half}]
+set pair_rows [list [expr {$row_mid + ($pair_w + 1.2) / 2}] [expr {$row_mid - ($pair_w + 1.2) / 2}]]
+
+foreach row {0 1} {
+    set y [lindex $pair_rows $row]
+    if {$row == 0} {
+        set pad n
+        set inp [expr {$y + $pair_gate_far}]
+        set inm [expr {$y + $pair_gate_near}]
+    } else {
+        set pad s
+        set inp [expr {$y - $pair_gate_near}]
+        set inm [expr {$y - $pair_gate_far}]
+    }
+    for {set j 0} {$j < $pair_units} {incr j} {
+        set x [expr {$pair_left + $j * $pair_pitch}]
+        set t [place nfet_01v8_lvt $pair_w $pair_l $x $y]
+        set west [dict get $t w]
+        set east [dict get $t e]
+        if {$j == 0 || $j == $pair_units - 1} {
+            set top [y2 [dict get $t n]]
+            set bottom [y1 [dict get $t s]]
+            if {$j == 0} {
+                rect m1 $ring_left $bottom [expr {[x1 [dict get $t n]] + 0.08}] $top
+            } else {
+                rect m1 [expr {[x2 [dict get $t n]] - 0.08}] $bottom $ring_middle $top
+            }
+            hwire m1 [x1 $west] [x2 $east] $y 0.3
+            continue
+        }
+        set a_side [expr {(($j - 1) % 4 == 0 || ($j - 1) % 4 == 3) == ($row == 0)}]
+        via1 [cx $east] $y
+        if {$a_side} {
+            via1 [cx $west] [expr {$y + $pair_track}]
+            gate_to [dict get $t $pad] $inp
+        } else {
+            via1 [cx $west] [expr {$y - $pair_track}]
+            gate_to [dict get $t $pad] $inm
+        }
+    }
+    hwire m2 [expr {$riser_b - 0.2}] [expr {$riser_a + 0.2}] [expr {$y + $pair_track}]
+    hwire m2 [expr {$riser_b - 0.2}] [expr {$riser_a + 0.2}] [expr {$y - $pair_track}]
+    hwire m2 [expr {$pair_left}] [expr {$riser_tail + 0.2}] $y
+    hwire m2 [expr {$riser_inp - 0.2}] [expr {$riser_inm + 0.2}] $inp
+    hwire m2 [expr {$riser_inp - 0.2}] [expr {$riser_inm + 0.2}] $inm
+    via2 $riser_a [expr {$y + $pair_track}]
+    via2 $riser_b [expr {$y - $pair_track}]
+    via2 $riser_tail $y
+    via2 $riser_inp $inp
+    via2 $riser_inm $inm
+    lappend pair_inp $inp
+    lappend pair_inm $inm
+}
+
+# A and B risers, equal in length
+set low_row [lindex $pair_rows 1]
+vwire m3 $riser_a [expr {$low_row + $pair_track - 0.2}] [expr {$track_a + 0.2}]
+vwire m3 $riser_b [expr {$low_row - $pair_track - 0.2}] [expr {$track_b + 0.2}]
+via2 $riser_a $track_a
+via2 $riser_b $track_b
+vwire m3 $riser_inp [expr {[lindex $pair_inp 1] - 0.2}] [expr {[lindex $pair_inp 0] + 0.2}]
+vwire m3 $riser_inm [expr {[lindex $pair_inm 1] - 0.2}] [expr {[lindex $pair_inm 0] + 0.2}]
+
+# tail mirror and hold copy, units turned so that the long gate runs vertically
+set tail_pitch [expr {$tail_w + 1.2}]
+set tail_first [expr {$ring_middle + 1.2 + $tail_w / 2 + 0.45}]
+set tail_track [expr {$row_mid - $tail_l / 2 + 0.6}]
+set ibias_track [expr {$tail_track + 0.7}]
+set release_track [expr {$tail_track + 1.4}]
+set copy_track [expr {$row_mid + $tail_l / 2 - 0.6}]
+set tail_row {DUMMY}
+for {set i 0} {$i < $count(tail) / 2} {incr i} { lappend tail_row MT }
+lappend tail_row MTD
+for {set i 0} {$i < $count(tail) / 2} {incr i} { lappend tail_row MT }
+lappend tail_row MHC1 MHC2 DUMMY
+set tail_units [llength $tail_row]
+set ring_right [expr {$tail_first + ($tail_units - 1) * $tail_pitch + $tail_w / 2 + 0.45 + 1.2}]
+
+for {set k 0} {$k < $tail_units} {incr k} {
+    set kind [lindex $tail_row $k]
+    set x [expr {$tail_first + $k * $tail_pitch}]
+    set t [place nfet_01v8 $tail_w $tail_l $x $row_mid 90]
+    set upper [dict get $t n]
+    set lower [dict get $t s]
+    set gate [dict get $t w]
+    if {$kind eq "DUMMY"} {
+        vwire m1 $x [y2 $upper] [expr {$ring_top}] 0.3
+        vwire m1 $x $ring_bottom [y1 $lower] 0.3
+        vwire m1 [cx $gate] [y1 $gate] $ring_top 0.23
+        continue
+    }
+    if {$kind eq "MHC1"} {
+        vwire m1 $x [expr {$copy_track - 0.13}] [y2 $upper] 0.3
+        via1 $x $copy_track
+        set release_x $x
+    } else {
+        vwire m1 $x [y2 $upper] $ring_top 0.3
+    }
+    switch $kind {
+        MT { set level $tail_track }
+        MTD { set level $ibias_track }
+        MHC1 { set level $release_track }
+        MHC2 { set level $copy_track }
+    }
+    vwire m1 $x [y1 $lower] [expr {$level + 0.13}] 0.3
+    via1 $x $level
+    via1 [cx $gate] $ibias_track
+    if {$kind eq "MHC2"} {
+        set copy_x $x
+    }
+}
+hwire m2 [expr {$riser_tail - 0.2}] [expr {$tail_first + ($count(tail) + 1) * $tail_pitch}] $tail_track
+via2 $riser_tail $tail_track
+vwire m3 $riser_tail [expr {$tail_track - 0.2}] [expr {[lindex $pair_rows 0] + 0.2}]
+hwire m2 [expr {$release_x - 0.2}] [expr {$copy_x + 0.2}] $copy_track
+
+tap_ring p $ring_left $ring_bottom $ring_right $ring_top
+tap_line p [expr {$ring_middle - 0.085}] [expr {$ring_bottom - 0.085}] [expr {$ring_middle + 0.085}] [expr {$ring_top + 0.085}]
+vwire m1 $ring_middle $ring_bottom $ring_top 0.23
+
+# side strip: inverters, PD and hold switches, DOWN mirror
+set strip_pitch 2.4
+set strip_first [expr {$cell_ring_x + 3.0}]
+set strip_n -3.2
+set strip_p 1.8
+set strip_vss [expr {$strip_n - 1.4}]
+set strip_vdd [expr {$strip_p + 1.4}]
+set track_pd -2.0
+set track_y -1.4
+set track_hold -0.8
+set track_mix -0.2
+set track_spare 0.4
+
+# columns of a pfet over an nfet: name, size and nets (drain gate source)
+set strip {
+    {MYP inv {Y_B Y VDD}        MYN inv {Y_B Y VSS}}
+    {MOP inv {OUT Y_B VDD}      MON inv {OUT Y_B VSS}}
+    {MPDP inv {PD_B PD VDD}     MPDN inv {PD_B PD VSS}}
+    {MHIP inv {HOLD_B HOLD VDD} MHIN inv {HOLD_B HOLD VSS}}
+    {MHR hold {HOLD READY VDD}  MHS hold {HOLD READY RELEASE}}
+    {MHP hold {HOLD PD_B VDD}   MCLY switch {Y HOLD VSS}}
+    {{} {} {}                   MDD down {DOWN DOWN VSS}}
+    {{} {} {}                   M02 down {Y DOWN VSS}}
+    {{} {} {}                   MTOFF hold {IBIAS PD VSS}}
+}
+set level [dict create PD $track_pd Y $track_y HOLD $track_hold PD_B $track_mix Y_B $track_mix DOWN $track_mix]
+
+set span [dict create]
+
+proc reach {net x} {
+    global span
+    if {![dict exists $span $net]} {
+        dict set span $net [list $x $x]
+    }
+    lassign [dict get $span $net] low high
+    dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+
+proc strip_net {net x y} {
+    global level
+    if {[dict exists $level $net]} {
+        via1 $x [dict get $level $net]
+        reach $net $x
+    }
+}
+
+set strip_end [expr {$strip_first + ([llength $strip] - 1) * $strip_pitch + 1.6}]
+set column_index 0
+foreach column $strip {
+    lassign $column p_name p_size p_nets n_name n_size n_nets
+    set x [expr {$strip_first + $column_index * $strip_pitch}]
+    incr column_index
+    set nt [place nfet_01v8 {*}[dims $n_size] $x $strip_n]
+    widen_pad [dict get $nt s]
+    lassign $n_nets n_drain n_gate n_source
+    set paired 0
+    if {$p_name ne ""} {
+        set pt [place pfet_01v8 {*}[dims $p_size] $x $strip_p]
+        lassign $p_nets p_drain p_gate p_source
+        set xs [strip_to [dict get $pt e] e $strip_vdd]
+        set paired [expr {$p_gate eq $n_gate}]
+    }
+
+    # shared gate and drain of an inverter-like pair
+    if {$paired} {
+        vwire m1 $x [y1 [dict get $nt n]] [y2 [dict get $pt s]] 0.2
+        strip_net $n_gate $x 0
+        set drain_x [strip_to [dict get $pt w] w [y1 [dict get $nt w]]]
+        strip_to [dict get $nt w] w [y2 [dict get $pt w]]
+        switch $n_drain {
+            HOLD_B {
+                via12 $drain_x $track_spare
+                vwire m3 $drain_x $track_spare $channel_hold_b
+                via2 $drain_x $channel_hold_b
+                set hold_b_end $drain_x
+            }
+            OUT {
+                port_label OUT metal1 $drain_x [expr {($strip_n + $strip_p) / 2}]
+            }
+            default {
+                strip_net $n_drain $drain_x 0
+            }
+        }
+        if {$n_gate eq "READY"} {
+            port_label READY metal1 $x $track_spare
+        }
+    } else {
+        if {$p_name ne ""} {
+            gate_to [dict get $pt s] [dict get $level $p_gate]
+            reach $p_gate $x
+            set drain_x [strip_to [dict get $pt w] w [dict get $level $p_drain]]
+            strip_net $p_drain $drain_x 0
+        }
+        if {$n_gate eq $n_drain} {
+            set drain_x [strip_to [dict get $nt w] w [y2 [dict get $nt n]]]
+            rect m1 $drain_x [y1 [dict get $nt n]] $x [y2 [dict get $nt n]]
+            gate_to [dict get $nt n] [dict get $level $n_gate]
+            reach $n_gate $x
+            reach $n_gate $drain_x
+        } else {
+            gate_to [dict get $nt n] [dict get $level $n_gate]
+            reach $n_gate $x
+            if {$n_drain eq "IBIAS"} {
+                set ibias_x [strip_to [dict get $nt w] w $strip_n]
+                via12 $ibias_x $strip_n
+            } else {
+                set drain_x [strip_to [dict get $nt w] w [dict get $level $n_drain]]
+                strip_net $n_drain $drain_x 0
+            }
+        }
+    }
+
+    # sources
+    if {$n_source eq "VSS"} {
+        strip_to [dict get $nt e] e $strip_vss
+    } else {
+        set release_drop [strip_to [dict get $nt e] e $strip_n]
+        via12 $release_drop $strip_n
+    }
+    if {$n_name eq "MDD"} {
+        set down_drop [expr {$x + $strip_pitch / 2}]
+    }
+}
+
+# strip rails and n-well
+set strip_left [expr {$strip_first - 1.6}]
+set rail_right [expr {$strip_end + $cap_w + 3.2}]
+rect nwell $cell_ring_x [expr {$strip_p - 1.0}] [expr {$strip_first + 5 * $strip_pitch + 1.4}] [expr {$strip_vdd + 0.5}]
+tap_line n $strip_left [expr {$strip_vdd - 0.085}] [expr {$strip_first + 5 * $strip_pitch + 1.0}] [expr {$strip_vdd + 0.085}]
+tap_line p $strip_left [expr {$strip_vss - 0.085}] $rail_right [expr {$strip_vss + 0.085}]
+hwire m1 $cell_ring_x $strip_left $strip_vdd 0.23
+vwire m1 [expr {$strip_left + 0.2}] $ring_top $strip_vss 0.3
+
+# drops from the top channel into the strip
+set y_drop [expr {$strip_first - 1.2}]
+reach Y $y_drop
+via2 $y_drop $track_y
+vwire m3 $y_drop $track_y $channel_y
+via2 $y_drop $channel_y
+hwire m2 [expr {$y_start - 0.2}] [expr {$y_drop + 0.2}] $channel_y
+reach DOWN $down_drop
+via2 $down_drop $track_mix
+vwire m3 $down_drop $track_mix $channel_down
+via2 $down_drop $channel_down
+hwire m2 [expr {$down_start - 0.2}] [expr {$down_drop + 0.2}] $channel_down
+hwire m2 [expr {$hold_b_start - 0.2}] [expr {$hold_b_end + 0.2}] $channel_hold_b
+
+# RELEASE and IBIAS down to the tail row
+vwire m3 $release_drop $release_track $strip_n
+via2 $release_drop $release_track
+hwire m2 [expr {$release_x - 0.2}] [expr {$release_drop + 0.2}] $release_track
+vwire m3 $ibias_x $ibias_track $strip_n
+via2 $ibias_x $ibias_track
+hwire m2 [expr {$tail_first + $tail_pitch - 1.0}] [expr {$ibias_x + 0.2}] $ibias_track
+
+# hold capacitor, top plate on HOLD
+set cap_x [expr {$strip_end + 2.1 + $cap_w / 2 + 0.95}]
+set cap_y [expr {($strip_vss + $strip_vdd) / 2}]
+setbox $cap_x $cap_y $cap_x $cap_y
+getcell $cap_cell child 0 0 parent [on_grid $cap_x]um [on_grid $cap_y]um
+set hold_x [expr {$strip_end + 0.3}]
+reach HOLD $hold_x
+via2 $hold_x $track_hold
+rect m3 [expr {$hold_x - 0.3}] [expr {$track_hold - 0.3}] [expr {$hold_x + 0.3}] [expr {$track_hold + 0.3}]
+via3 $hold_x $track_hold
+hwire m4 [expr {$hold_x - 0.2}] [expr {$cap_x - $cap_w / 2}] $track_hold 0.4
+set plate_bottom [expr {$cap_y - $cap_l / 2 + 0.1}]
+vwire m3 [expr {$cap_x - 1.0}] $strip_vss $plate_bottom 1.0
+via12 [expr {$cap_x - 1.0}] $strip_vss
+
+# strip tracks
+dict for {net bounds} $span {
+    lassign $bounds low high
+    hwire m2 [expr {$low - 0.2}] [expr {$high + 0.2}] [dict get $level $net]
+}
+
+# labels
+port_label VDD metal2 0 $cell_vdd
+port_label VSS metal1 [expr {$strip_left + 0.2}] [expr {($ring_top + $strip_vss) / 2}]
+port_label INP metal3 $riser_inp $row_mid
+port_label INM metal3 $riser_inm $row_mid
+port_label PD metal2 [expr {[lindex [dict get $span PD] 0] - 0.17}] $track_pd
+port_label IBIAS metal3 $ibias_x [expr {$ibias_track + 1.0}]
+port_label A metal2 0 $track_a
+port_label B metal2 0 $track_b
+port_label TAIL metal2 0 [lindex $pair_rows 0]
+
+# write
+select top cell
+puts "dt_core size: [magic::i2u [box width]] x [magic::i2u [box height]] um"
+file mkdir [file dirname $out_gds]
+gds write $out_gds
+quit -noprompt
