@@ -14,10 +14,12 @@ set size(cap)    {5 5}
 # unit counts
 set count(diode) 2
 set count(cross) 4
-set count(pair)  4
 set count(tail)  4
 
-set out_gds [expr {[info exists env(DT_CORE_GDS)] ? $env(DT_CORE_GDS) : "build/layout/dt_core.gds"}]
+# pair rows, a dummy added at each end (A: INP unit on node A, B: INM unit on node B)
+set pair_pattern {{A B B A} {B A A B}}
+
+set out_gds build/layout/dt_core.gds
 
 # sizes as reals, so that halves are never rounded
 proc dims {group} {
@@ -356,7 +358,7 @@ set pair_pitch [expr {$pair_l + 1.2}]
 set pair_track [expr {min(0.6, $pair_w / 2 - 0.15)}]
 set pair_gate_near [expr {$pair_w / 2 + 0.9}]
 set pair_gate_far [expr {$pair_w / 2 + 1.5}]
-set pair_units [expr {$count(pair) + 2}]
+set pair_units [expr {[llength [lindex $pair_pattern 0]] + 2}]
 set pair_left [expr {-($pair_units - 1) / 2.0 * $pair_pitch}]
 set pair_right [expr {-$pair_left}]
 set pair_reach [expr {$pair_right + $pair_l / 2 + 0.3}]
@@ -401,9 +403,8 @@ foreach row {0 1} {
             hwire m1 [x1 $west] [x2 $east] $y 0.3
             continue
         }
-        set a_side [expr {(($j - 1) % 4 == 0 || ($j - 1) % 4 == 3) == ($row == 0)}]
         via1 [cx $east] $y
-        if {$a_side} {
+        if {[lindex $pair_pattern $row [expr {$j - 1}]] eq "A"} {
             via1 [cx $west] [expr {$y + $pair_track}]
             gate_to [dict get $t $pad] $inp
         } else {
