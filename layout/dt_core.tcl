@@ -54,9 +54,15 @@ proc vwire {layer x y1 y2 {width 0.3}} {
     rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
 }
 
+# via1 with its m1 surround along y and its m2 surround along x, to suit
+# vertical m1 and horizontal m2
 proc via1 {x y} {
     setbox [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    sky130::via1_draw
+    paint via1
+    setbox [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    paint m1
+    setbox [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    paint m2
 }
 
 proc via2 {x y} {
@@ -348,8 +354,6 @@ foreach y [list $cell_vdd [expr {-$cell_vdd}]] {
     via1 [expr {-$cell_ring_x}] $y
     via1 $cell_ring_x $y
 }
-hwire m2 [expr {$cell_left - 0.2}] [expr {$cell_right + 0.2}] $track_a
-hwire m2 [expr {$cell_left - 0.2}] [expr {$cell_right + 0.2}] $track_b
 rect nwell [expr {-$cell_ring_x - 0.4}] [expr {-$cell_ring - 0.4}] [expr {$cell_ring_x + 0.4}] [expr {$cell_ring + 0.4}]
 tap_ring n [expr {-$cell_ring_x}] [expr {-$cell_ring}] $cell_ring_x $cell_ring
 
@@ -427,6 +431,9 @@ foreach row {0 1} {
 }
 
 # A and B risers, equal in length
+set cell_track_end [expr {max($cell_right, $riser_a) + 0.2}]
+hwire m2 [expr {-$cell_track_end}] $cell_track_end $track_a
+hwire m2 [expr {-$cell_track_end}] $cell_track_end $track_b
 set low_row [lindex $pair_rows 1]
 vwire m3 $riser_a [expr {$low_row + $pair_track - 0.2}] [expr {$track_a + 0.2}]
 vwire m3 $riser_b [expr {$low_row - $pair_track - 0.2}] [expr {$track_b + 0.2}]
@@ -445,7 +452,7 @@ set copy_track [expr {$row_mid + $tail_l / 2 - 0.6}]
 set tail_row {DUMMY}
 for {set i 0} {$i < $count(tail) / 2} {incr i} { lappend tail_row MT }
 lappend tail_row MTD
-for {set i 0} {$i < $count(tail) / 2} {incr i} { lappend tail_row MT }
+for {set i 0} {$i < ($count(tail) + 1) / 2} {incr i} { lappend tail_row MT }
 lappend tail_row MHC1 MHC2 DUMMY
 set tail_units [llength $tail_row]
 set ring_right [expr {$tail_first + ($tail_units - 1) * $tail_pitch + $tail_w / 2 + 0.45 + 1.2}]
@@ -495,15 +502,15 @@ vwire m1 $ring_middle $ring_bottom $ring_top 0.23
 # side strip: inverters, PD and hold switches, DOWN mirror
 set strip_pitch 2.4
 set strip_first [expr {$cell_ring_x + 3.0}]
-set strip_n -3.2
-set strip_p 1.8
-set strip_vss [expr {$strip_n - 1.4}]
+set strip_vss $ring_top
+set strip_n [expr {$strip_vss + 1.4}]
+set strip_p [expr {$strip_n + 5.0}]
 set strip_vdd [expr {$strip_p + 1.4}]
-set track_pd -2.0
-set track_y -1.4
-set track_hold -0.8
-set track_mix -0.2
-set track_spare 0.4
+set track_pd [expr {$strip_n + 1.2}]
+set track_y [expr {$strip_n + 1.8}]
+set track_hold [expr {$strip_n + 2.4}]
+set track_mix [expr {$strip_n + 3.0}]
+set track_spare [expr {$strip_n + 3.6}]
 
 # columns of a pfet over an nfet: name, size and nets (drain gate source)
 set strip {
