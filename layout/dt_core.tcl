@@ -1,7 +1,7 @@
 # dt_core layout: magic -dnull -noconsole -rcfile sky130A.magicrc layout/dt_core.tcl
 
 # device sizes, W and L in um
-set size(cell)   {6 1}
+set size(cell)   {3 0.5}
 set size(pair)   {2 4}
 set size(tail)   {1 8}
 set size(clamp)  {0.42 0.5}
@@ -14,7 +14,7 @@ set size(cap)    {5 5}
 # unit counts
 set count(diode) 2
 set count(cross) 4
-set count(tail)  4
+set count(tail)  5
 
 # pair rows, a dummy added at each end (A: INP unit on node A, B: INM unit on node B)
 set pair_pattern {{A B B A} {B A A B}}
@@ -48,6 +48,11 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc hwire {layer x1 x2 y {width 0.28}} {
     rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
+}
+
+# horizontal m2 between two vias, with their landing
+proc link {xa xb y {width 0.28}} {
+    hwire m2 [expr {min($xa, $xb) - 0.2}] [expr {max($xa, $xb) + 0.2}] $y $width
 }
 
 proc vwire {layer x y1 y2 {width 0.3}} {
@@ -341,10 +346,17 @@ for {set i 0} {$i < $cell_units} {incr i} {
             }
         }
     }
+    if {$drain eq $gate && $drain in {A B}} {
+        set level [expr {$drain eq "A" ? $track_a : $track_b}]
+        rect m1 [x1 $west] [expr {$level - 0.18}] [expr {$x + 0.13}] [expr {$level + 0.18}]
+    }
     switch $gate {
         A { gate_to [dict get $t n] $track_a }
         B { gate_to [dict get $t s] $track_b }
-        VDD { gate_to [dict get $t n] $cell_vdd }
+        VDD {
+            set pad [dict get $t n]
+            rect m1 [x1 $west] [expr {$cell_vdd - 0.18}] [x2 $east] [y2 $pad]
+        }
     }
 }
 
@@ -490,10 +502,10 @@ for {set k 0} {$k < $tail_units} {incr k} {
         set copy_x $x
     }
 }
-hwire m2 [expr {$riser_tail - 0.2}] [expr {$tail_first + ($count(tail) + 1) * $tail_pitch}] $tail_track
+link $riser_tail [expr {$tail_first + ($count(tail) + 1) * $tail_pitch}] $tail_track
 via2 $riser_tail $tail_track
 vwire m3 $riser_tail [expr {$tail_track - 0.2}] [expr {[lindex $pair_rows 0] + 0.2}]
-hwire m2 [expr {$release_x - 0.2}] [expr {$copy_x + 0.2}] $copy_track
+link $release_x $copy_x $copy_track
 
 tap_ring p $ring_left $ring_bottom $ring_right $ring_top
 tap_line p [expr {$ring_middle - 0.085}] [expr {$ring_bottom - 0.085}] [expr {$ring_middle + 0.085}] [expr {$ring_top + 0.085}]
@@ -638,21 +650,21 @@ reach Y $y_drop
 via2 $y_drop $track_y
 vwire m3 $y_drop $track_y $channel_y
 via2 $y_drop $channel_y
-hwire m2 [expr {$y_start - 0.2}] [expr {$y_drop + 0.2}] $channel_y
+link $y_start $y_drop $channel_y
 reach DOWN $down_drop
 via2 $down_drop $track_mix
 vwire m3 $down_drop $track_mix $channel_down
 via2 $down_drop $channel_down
-hwire m2 [expr {$down_start - 0.2}] [expr {$down_drop + 0.2}] $channel_down
-hwire m2 [expr {$hold_b_start - 0.2}] [expr {$hold_b_end + 0.2}] $channel_hold_b
+link $down_start $down_drop $channel_down
+link $hold_b_start $hold_b_end $channel_hold_b
 
 # RELEASE and IBIAS down to the tail row
 vwire m3 $release_drop $release_track $strip_n
 via2 $release_drop $release_track
-hwire m2 [expr {$release_x - 0.2}] [expr {$release_drop + 0.2}] $release_track
+link $release_x $release_drop $release_track
 vwire m3 $ibias_x $ibias_track $strip_n
 via2 $ibias_x $ibias_track
-hwire m2 [expr {$tail_first + $tail_pitch - 1.0}] [expr {$ibias_x + 0.2}] $ibias_track
+link [expr {$tail_first + $tail_pitch - 0.8}] $ibias_x $ibias_track
 
 # hold capacitor, top plate on HOLD
 set cap_x [expr {$strip_end + 2.1 + $cap_w / 2 + 0.95}]

@@ -25,7 +25,7 @@ spiceprefix=X"""
 
 # group title, column x, then rows of (name, symbol, nets, size, reason)
 # nets: MOS (drain, gate, source, body); capacitor (top, bottom)
-UNIT_P = (6, 1)
+UNIT_P = (3, 0.5)
 UNIT_TAIL = (1, 8)
 UNIT_PAIR = (2, 4)
 INV = (0.42, 0.5)
@@ -40,7 +40,7 @@ def group(title, x, y, rows):
 
 group("tail mirror", 0, 0, [
     ("MTD", NFET, ("IBIAS", "IBIAS", "VSS", "VSS"), UNIT_TAIL, "W/L 1/8: long diode for the 25 nA of IBIAS"),
-    *[(f"MT{i}", NFET, ("TAIL", "IBIAS", "VSS", "VSS"), UNIT_TAIL, "4 units of the diode: I0 = 100 nA") for i in range(1, 5)],
+    *[(f"MT{i}", NFET, ("TAIL", "IBIAS", "VSS", "VSS"), UNIT_TAIL, "5 units of the diode: I0 = 125 nA") for i in range(1, 6)],
     ("MTOFF", NFET, ("IBIAS", "PD", "VSS", "VSS"), (0.42, 1), "PD: mirror gate to VSS, L 1 for low leakage"),
 ])
 group("input pair", 700, 0, [
@@ -48,10 +48,10 @@ group("input pair", 700, 0, [
     *[(f"MM{i}", LVT, ("B", "INM", "TAIL", "VSS"), UNIT_PAIR, "W/L 2/4, 4 per side: IC about 0.04 at I0/2") for i in range(1, 5)],
 ])
 group("hysteresis cell", 1400, 0, [
-    *[(f"MLA{i}", PFET, ("A", "A", "VDD", "VDD"), UNIT_P, "unit 6/1: diode of A, 2 units") for i in range(1, 3)],
-    *[(f"MCA{i}", PFET, ("A", "B", "VDD", "VDD"), UNIT_P, "unit 6/1: cross into A, 4 units, r_h = 2") for i in range(1, 5)],
-    *[(f"MLB{i}", PFET, ("B", "B", "VDD", "VDD"), UNIT_P, "unit 6/1: diode of B, 2 units") for i in range(1, 3)],
-    *[(f"MCB{i}", PFET, ("B", "A", "VDD", "VDD"), UNIT_P, "unit 6/1: cross into B, 4 units, r_h = 2") for i in range(1, 5)],
+    *[(f"MLA{i}", PFET, ("A", "A", "VDD", "VDD"), UNIT_P, "unit 3/0.5: diode of A, 2 units") for i in range(1, 3)],
+    *[(f"MCA{i}", PFET, ("A", "B", "VDD", "VDD"), UNIT_P, "unit 3/0.5: cross into A, 4 units, r_h = 2") for i in range(1, 5)],
+    *[(f"MLB{i}", PFET, ("B", "B", "VDD", "VDD"), UNIT_P, "unit 3/0.5: diode of B, 2 units") for i in range(1, 3)],
+    *[(f"MCB{i}", PFET, ("B", "A", "VDD", "VDD"), UNIT_P, "unit 3/0.5: cross into B, 4 units, r_h = 2") for i in range(1, 5)],
 ])
 group("output stage", 2100, 0, [
     ("M01", PFET, ("Y", "A", "VDD", "VDD"), UNIT_P, "one unit: 1/2 of diode A, faster Y than 1/4"),
