@@ -1,15 +1,15 @@
 # dt_core layout: magic -dnull -noconsole -rcfile sky130A.magicrc layout/dt_core.tcl
 
 # device sizes, W and L in um
-set size(cell)   {3 0.5}
-set size(pair)   {2 4}
-set size(tail)   {1 8}
-set size(clamp)  {0.42 0.5}
-set size(inv)    {0.42 0.5}
-set size(hold)   {0.42 1}
-set size(down)   {0.5 1}
-set size(switch) {0.42 0.15}
-set size(cap)    {5 5}
+set size(cell)   {3 0.5}      ;# MLA MCA MLB MCB M01 MA, pfet_01v8
+set size(pair)   {2 4}        ;# MP MM, nfet_01v8_lvt
+set size(tail)   {1 8}        ;# MTD MT MHC1 MHC2
+set size(clamp)  {0.42 0.5}   ;# MCLA MCLB
+set size(inv)    {0.42 0.5}   ;# MYP MYN MOP MON MPDP MPDN MHIP MHIN
+set size(hold)   {0.42 1}     ;# MHR MHP MHS MTOFF
+set size(down)   {0.5 1}      ;# MDD M02
+set size(switch) {0.42 0.15}  ;# MCLY
+set size(cap)    {5 5}        ;# CHOLD
 
 # unit counts
 set count(diode) 2
@@ -29,6 +29,7 @@ proc dims {group} {
 }
 
 # geometry helpers, all in um
+# Magic owns the commands snap and array, so the helpers use neither name.
 proc on_grid {value} {
     return [expr {round($value / 0.005) * 0.005}]
 }
@@ -98,20 +99,12 @@ proc tap_line {kind x1 y1 x2 y2} {
     if {abs($x2 - $x1) > abs($y2 - $y1)} {
         box grow e 0.08um
         box grow w 0.08um
-        paint li
-        box grow n 0.04um
-        box grow s 0.04um
-        box grow e 0.04um
-        box grow w 0.04um
     } else {
         box grow n 0.08um
         box grow s 0.08um
-        paint li
-        box grow n 0.04um
-        box grow s 0.04um
-        box grow e 0.04um
-        box grow w 0.04um
     }
+    paint li
+    box grow c 0.04um
     paint $implant
     popbox
     sky130::mcon_draw
@@ -168,8 +161,8 @@ proc device {model w l} {
     return $devices($key)
 }
 
-# place a device centred at x y; orientation 0, 90 (clockwise) or h (mirrored)
-# returns the terminal boxes by side in the top cell's frame
+# place a device centred at x y, turned 0 or 90 degrees clockwise, and return
+# its terminal boxes by side in the top cell's frame
 proc place {model w l x y {orient 0}} {
     lassign [device $model $w $l] cell found
     if {$orient eq "0"} {
@@ -183,10 +176,6 @@ proc place {model w l x y {orient 0}} {
         switch $orient {
             0 {
                 set moved [list $side $x1 $y1 $x2 $y2]
-            }
-            h {
-                set mirror [dict get {w e e w n n s s} $side]
-                set moved [list $mirror [expr {-$x2}] $y1 [expr {-$x1}] $y2]
             }
             90 {
                 set turned [dict get {w n e s n e s w} $side]
@@ -243,18 +232,14 @@ proc strip_to {strip side y} {
     return $x
 }
 
-# make every device cell before drawing
-foreach group {cell pair tail clamp inv hold down switch} {
-    lassign [dims $group] w l
-    switch $group {
-        pair { set model nfet_01v8_lvt }
-        tail - down - switch { set model nfet_01v8 }
-        default { set model pfet_01v8 }
-    }
-    device $model $w $l
+# Every device cell is made before drawing starts, because measuring one
+# loads it as the edit cell.
+foreach {model group} {
+    pfet_01v8 cell nfet_01v8_lvt pair nfet_01v8 tail pfet_01v8 clamp
+    pfet_01v8 inv nfet_01v8 inv pfet_01v8 hold nfet_01v8 hold nfet_01v8 down nfet_01v8 switch
+} {
+    device $model {*}[dims $group]
 }
-device nfet_01v8 {*}[dims inv]
-device nfet_01v8 {*}[dims hold]
 set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w [lindex [dims cap] 0] l [lindex [dims cap] 1]]
 
 cellname create dt_core
@@ -477,7 +462,7 @@ for {set k 0} {$k < $tail_units} {incr k} {
     set lower [dict get $t s]
     set gate [dict get $t w]
     if {$kind eq "DUMMY"} {
-        vwire m1 $x [y2 $upper] [expr {$ring_top}] 0.3
+        vwire m1 $x [y2 $upper] $ring_top 0.3
         vwire m1 $x $ring_bottom [y1 $lower] 0.3
         vwire m1 [cx $gate] [y1 $gate] $ring_top 0.23
         continue
@@ -549,7 +534,7 @@ proc reach {net x} {
     dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
 
-proc strip_net {net x y} {
+proc strip_net {net x} {
     global level
     if {[dict exists $level $net]} {
         via1 $x [dict get $level $net]
@@ -558,6 +543,13 @@ proc strip_net {net x y} {
 }
 
 set strip_end [expr {$strip_first + ([llength $strip] - 1) * $strip_pitch + 1.6}]
+set p_columns 0
+foreach column $strip {
+    if {[lindex $column 0] ne ""} {
+        incr p_columns
+    }
+}
+set p_end [expr {$strip_first + ($p_columns - 1) * $strip_pitch + 1.4}]
 set column_index 0
 foreach column $strip {
     lassign $column p_name p_size p_nets n_name n_size n_nets
@@ -570,14 +562,14 @@ foreach column $strip {
     if {$p_name ne ""} {
         set pt [place pfet_01v8 {*}[dims $p_size] $x $strip_p]
         lassign $p_nets p_drain p_gate p_source
-        set xs [strip_to [dict get $pt e] e $strip_vdd]
+        strip_to [dict get $pt e] e $strip_vdd
         set paired [expr {$p_gate eq $n_gate}]
     }
 
     # shared gate and drain of an inverter-like pair
     if {$paired} {
         vwire m1 $x [y1 [dict get $nt n]] [y2 [dict get $pt s]] 0.2
-        strip_net $n_gate $x 0
+        strip_net $n_gate $x
         set drain_x [strip_to [dict get $pt w] w [y1 [dict get $nt w]]]
         strip_to [dict get $nt w] w [y2 [dict get $pt w]]
         switch $n_drain {
@@ -591,7 +583,7 @@ foreach column $strip {
                 port_label OUT metal1 $drain_x [expr {($strip_n + $strip_p) / 2}]
             }
             default {
-                strip_net $n_drain $drain_x 0
+                strip_net $n_drain $drain_x
             }
         }
         if {$n_gate eq "READY"} {
@@ -602,7 +594,7 @@ foreach column $strip {
             gate_to [dict get $pt s] [dict get $level $p_gate]
             reach $p_gate $x
             set drain_x [strip_to [dict get $pt w] w [dict get $level $p_drain]]
-            strip_net $p_drain $drain_x 0
+            strip_net $p_drain $drain_x
         }
         if {$n_gate eq $n_drain} {
             set drain_x [strip_to [dict get $nt w] w [y2 [dict get $nt n]]]
@@ -618,7 +610,7 @@ foreach column $strip {
                 via12 $ibias_x $strip_n
             } else {
                 set drain_x [strip_to [dict get $nt w] w [dict get $level $n_drain]]
-                strip_net $n_drain $drain_x 0
+                strip_net $n_drain $drain_x
             }
         }
     }
@@ -638,11 +630,10 @@ foreach column $strip {
 # strip rails and n-well
 set strip_left [expr {$strip_first - 1.6}]
 set rail_right [expr {$strip_end + $cap_w + 3.2}]
-rect nwell $cell_ring_x [expr {$strip_p - 1.0}] [expr {$strip_first + 5 * $strip_pitch + 1.4}] [expr {$strip_vdd + 0.5}]
-tap_line n $strip_left [expr {$strip_vdd - 0.085}] [expr {$strip_first + 5 * $strip_pitch + 1.0}] [expr {$strip_vdd + 0.085}]
+rect nwell $cell_ring_x [expr {$strip_p - 1.0}] $p_end [expr {$strip_vdd + 0.5}]
+tap_line n $strip_left [expr {$strip_vdd - 0.085}] [expr {$p_end - 0.4}] [expr {$strip_vdd + 0.085}]
 tap_line p $strip_left [expr {$strip_vss - 0.085}] $rail_right [expr {$strip_vss + 0.085}]
 hwire m1 $cell_ring_x $strip_left $strip_vdd 0.23
-vwire m1 [expr {$strip_left + 0.2}] $ring_top $strip_vss 0.3
 
 # drops from the top channel into the strip
 set y_drop [expr {$strip_first - 1.2}]
@@ -669,7 +660,6 @@ link [expr {$tail_first + $tail_pitch - 0.8}] $ibias_x $ibias_track
 # hold capacitor, top plate on HOLD
 set cap_x [expr {$strip_end + 2.1 + $cap_w / 2 + 0.95}]
 set cap_y [expr {($strip_vss + $strip_vdd) / 2}]
-setbox $cap_x $cap_y $cap_x $cap_y
 getcell $cap_cell child 0 0 parent [on_grid $cap_x]um [on_grid $cap_y]um
 set hold_x [expr {$strip_end + 0.3}]
 reach HOLD $hold_x
@@ -689,7 +679,7 @@ dict for {net bounds} $span {
 
 # labels
 port_label VDD metal2 0 $cell_vdd
-port_label VSS metal1 [expr {$strip_left + 0.2}] [expr {($ring_top + $strip_vss) / 2}]
+port_label VSS metal3 [expr {$cap_x - 1.0}] [expr {($strip_vss + $plate_bottom) / 2}]
 port_label INP metal3 $riser_inp $row_mid
 port_label INM metal3 $riser_inm $row_mid
 port_label PD metal2 [expr {[lindex [dict get $span PD] 0] - 0.17}] $track_pd
