@@ -42,7 +42,7 @@ def main(gds, png):
 
     cell = view.cellview(0).cell
     box = cell.dbbox()
-    width = 1600
+    width = 1200
     height = max(200, int(width * box.height() / box.width()))
     view.save_image(png, width, height)
 
