@@ -356,7 +356,7 @@ tap_ring n [expr {-$cell_ring_x}] [expr {-$cell_ring}] $cell_ring_x $cell_ring
 
 # input pair, two rows
 set pair_pitch [expr {$pair_l + 1.2}]
-set pair_track [expr {min(0.6, $pair_w / 2 - 0.15)}]
+set pair_track [expr {min(0.6, $pair_w / 2 - 0.2)}]
 set pair_gate_near [expr {$pair_w / 2 + 0.9}]
 set pair_gate_far [expr {$pair_w / 2 + 1.5}]
 set pair_units [expr {[llength [lindex $pair_pattern 0]] + 2}]
