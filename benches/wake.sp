@@ -31,8 +31,12 @@ vfine fine 0 pwl(0 {sweep_lo} 60u {sweep_lo} 65u {vth+up_from} 765u {vth+up_from
 *   210 us         crossing to V_H + 20 mV
 *   260 us         INP back inside the window at V_H - 10 mV, OUT stays high
 *   300 to 400 us  PD pulse, then OUT must stay low
-vstep step 0 pwl(0 {below} 210u {below} 210.01u {cross} 260u {cross} 260.01u {inside})
-vpdwave pdwave 0 pwl(0 0 60u 0 60.01u {vdd} 160u {vdd} 160.01u 0 300u 0 300.01u {vdd} 400u {vdd} 400.01u 0)
+*   520 us         crossing again, back inside at 560 us, OUT high
+*   600 to 2600 us PD held for 2 ms, as between frames, then OUT must stay low
+vstep step 0 pwl(0 {below} 210u {below} 210.01u {cross} 260u {cross} 260.01u {inside}
++ 520u {inside} 520.01u {cross} 560u {cross} 560.01u {inside})
+vpdwave pdwave 0 pwl(0 0 60u 0 60.01u {vdd} 160u {vdd} 160.01u 0 300u 0 300.01u {vdd} 400u {vdd} 400.01u 0
++ 600u 0 600.01u {vdd} 2600u {vdd} 2600.01u 0)
 
 * bench switch between the three runs
 .param stage=0
@@ -107,8 +111,8 @@ alterparam vl = $&vl_new
 alterparam stage = 2
 reset
 save v(inp) v(inm) v(out) v(vdd)
-tran 0.1u 520u
-meas tran vdd_end find v(vdd) at=520u
+tran 0.1u 2720u
+meas tran vdd_end find v(vdd) at=2720u
 let half = vdd_end/2
 
 meas tran below_peak max v(out) from=160u to=210u
@@ -125,15 +129,25 @@ if t_detect > 0
 end
 echo "detect = $&detect"
 
-* inside the window, OUT high before the pulse
+* inside the window, OUT high before each pulse
 let out_before = -1
+let out_before_long = -1
 meas tran out_before min v(out) from=280u to=300u
-if out_before < 0.9*vdd_end
-  echo "wake: OUT was not high before the in-window pulse"
+meas tran out_before_long min v(out) from=580u to=600u
+if out_before < 0.9*vdd_end or out_before_long < 0.9*vdd_end
+  echo "wake: OUT was not high before an in-window pulse"
   quit 1
 end
-meas tran inside_peak max v(out) from=400u to=520u
-let window_peak_pct = inside_peak/vdd_end*100
+meas tran short_peak max v(out) from=400u to=520u
+meas tran long_peak max v(out) from=2600u to=2720u
+let window_short_pct = short_peak/vdd_end*100
+let window_long_pct = long_peak/vdd_end*100
+let window_peak_pct = window_short_pct
+if window_long_pct > window_short_pct
+  let window_peak_pct = window_long_pct
+end
+echo "window_short_pct = $&window_short_pct"
+echo "window_long_pct = $&window_long_pct"
 echo "window_peak_pct = $&window_peak_pct"
 .endc
 
