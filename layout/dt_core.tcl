@@ -657,7 +657,7 @@ vwire m3 $ibias_x $ibias_track $strip_n
 via2 $ibias_x $ibias_track
 link [expr {$tail_first + $tail_pitch - 0.8}] $ibias_x $ibias_track
 
-# hold capacitor, top plate on HOLD
+# hold capacitor, top plate on HOLD, bottom plate on VDD
 set cap_x [expr {$strip_end + 2.1 + $cap_w / 2 + 0.95}]
 set cap_y [expr {($strip_vss + $strip_vdd) / 2}]
 getcell $cap_cell child 0 0 parent [on_grid $cap_x]um [on_grid $cap_y]um
@@ -667,9 +667,10 @@ via2 $hold_x $track_hold
 rect m3 [expr {$hold_x - 0.3}] [expr {$track_hold - 0.3}] [expr {$hold_x + 0.3}] [expr {$track_hold + 0.3}]
 via3 $hold_x $track_hold
 hwire m4 [expr {$hold_x - 0.2}] [expr {$cap_x - $cap_w / 2}] $track_hold 0.4
-set plate_bottom [expr {$cap_y - $cap_l / 2 + 0.1}]
-vwire m3 [expr {$cap_x - 1.0}] $strip_vss $plate_bottom 1.0
-via12 [expr {$cap_x - 1.0}] $strip_vss
+set plate_top [expr {$cap_y + $cap_l / 2 - 0.1}]
+hwire m1 [expr {$p_end - 0.6}] [expr {$cap_x - 0.7}] $strip_vdd 0.3
+vwire m3 [expr {$cap_x - 1.0}] $plate_top $strip_vdd 1.0
+via12 [expr {$cap_x - 1.0}] $strip_vdd
 
 # strip tracks
 dict for {net bounds} $span {
@@ -679,7 +680,7 @@ dict for {net bounds} $span {
 
 # labels
 port_label VDD metal2 0 $cell_vdd
-port_label VSS metal3 [expr {$cap_x - 1.0}] [expr {($strip_vss + $plate_bottom) / 2}]
+port_label VSS metal1 [expr {$rail_right - 1.0}] $strip_vss
 port_label INP metal3 $riser_inp $row_mid
 port_label INM metal3 $riser_inm $row_mid
 port_label PD metal2 [expr {[lindex [dict get $span PD] 0] - 0.17}] $track_pd

@@ -73,7 +73,7 @@ group("power-down and wake", 2800, 0, [
     ("MHS", NFET, ("HOLD", "READY", "RELEASE", "VSS"), (0.42, 1), "READY enables the discharge"),
     ("MHC1", NFET, ("RELEASE", "IBIAS", "COPY", "VSS"), UNIT_TAIL, "2 tail units in series: about IBIAS/2"),
     ("MHC2", NFET, ("COPY", "IBIAS", "VSS", "VSS"), UNIT_TAIL, "2 tail units in series: about IBIAS/2"),
-    ("CHOLD", MIM, ("HOLD", "VSS"), (5, 5), "50 fF: HOLD falls a few us after the tail starts"),
+    ("CHOLD", MIM, ("HOLD", "VDD"), (5, 5), "50 fF to VDD: HOLD rises with the supply ramp, falls a few us after the tail starts"),
     ("MHIP", PFET, ("HOLD_B", "HOLD", "VDD", "VDD"), INV, "L 0.5: low pfet leakage at ff_hot"),
     ("MHIN", NFET, ("HOLD_B", "HOLD", "VSS", "VSS"), INV, "L 0.5 to match its pfet"),
     ("MCLA", PFET, ("A", "HOLD_B", "VDD", "VDD"), (0.42, 0.5), "A clamp while HOLD high, well over I0"),
