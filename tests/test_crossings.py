@@ -33,6 +33,9 @@ max = 600
 CONFIG = """
 include = "signoff/demo.limits.toml"
 
+[library]
+cells = ["dt_bias", "dt_core"]
+
 [[spec]]
 name = "ramp_glitch"
 figure = "hyst.peak_pct"
@@ -89,14 +92,14 @@ def test_judged_line_with_a_spaced_unit_and_threshold():
     assert hysteresis.passed and glitch.passed
 
 
+SCHEMATIC = "Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, dt_bias; runs in runs/slow/spec"
+
+
 def test_every_row_met(project, capsys):
-    values = project / "runs" / "slow" / "spec" / "values.csv"
-    values.parent.mkdir(parents=True)
-    values.write_text("row,where,value,unit,netlist\nhysteresis,slow vth=1.1,44.67078,mV,schematic\n")
-    code, text = run(project, capsys, "\n".join([MET, GLITCH, STRETCH]))
+    code, text = run(project, capsys, "\n".join([SCHEMATIC, MET, GLITCH, STRETCH]))
     assert code == 0
     assert "44.67 mV" in text and "missed on the schematic (stretch)" in text
-    assert "from the schematic netlists" in text
+    assert "from the schematic of dt_bias and the extracted layout of dt_core" in " ".join(text.split())
     assert "Every binding row was met" in text
 
 

@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import argparse
-import csv
 import re
 import sys
 import textwrap
@@ -108,13 +107,12 @@ def read_corner(runs: Path, corner: str, rows: list[Row]) -> tuple[list[Result],
         text = status_file.read_text().strip()
         exit_status = int(text) if text.lstrip("-").isdigit() else None
 
-    netlists = set()
-    values = runs / corner / "spec" / "values.csv"
-    if values.is_file():
-        with open(values, newline="") as stream:
-            netlists = {entry["netlist"] for entry in csv.DictReader(stream) if entry.get("netlist")}
+    text = log.read_text(errors="replace")
+    schematic = set()
+    for match in re.finditer(r"Schematic of ([^;]+);", text):
+        schematic |= {name.strip() for name in match.group(1).split(",")}
 
-    return parse_log(log.read_text(errors="replace"), corner, rows), exit_status, netlists
+    return parse_log(text, corner, rows), exit_status, schematic
 
 
 def figure(value: str) -> str:
@@ -136,13 +134,15 @@ def paragraph(text: str) -> list[str]:
     return textwrap.wrap(" ".join(text.split()), width=76, break_on_hyphens=False) + [""]
 
 
-def source_words(netlists: set[str], cells: list[str]) -> str:
-    names = " and ".join(cells)
-    if netlists == {"schematic"}:
-        return f"the schematic netlists of {names}"
-    if not netlists:
-        return f"no netlist of {names} that signoff reported"
-    return f"the {', '.join(sorted(netlists))} netlists of {names}"
+def source_words(schematic: set[str], cells: list[str]) -> str:
+    # signoff sim names the cells it ran from their schematics; the others are extracted
+    drawn = [cell for cell in cells if cell not in schematic]
+    kept = [cell for cell in cells if cell in schematic]
+    if not drawn:
+        return f"the schematic netlists of {' and '.join(cells)}"
+    if not kept:
+        return f"the extracted layouts of {' and '.join(cells)}"
+    return f"the schematic of {' and '.join(kept)} and the extracted layout of {' and '.join(drawn)}"
 
 
 def corner_table(top: dict, corners: list[str]) -> list[str]:
