@@ -80,28 +80,179 @@ Failures met:
   4.0 mV against 2.0 mV. These figures come from ``signoff sim`` runs of hyst,
   delay, iq and the 30-sample hyst run on the schematic.
 
+Resize for delay
+----------------
+
+The delay at 20 mV overdrive goes with the capacitance of A and B over the
+current that the pair steers, so the cell was resized before layout. The
+levers were the length of the cell unit at a fixed W/L of 6 (which keeps
+V_SG and so the pair's headroom) and the number of tail units. Every attempt
+keeps two units per diode, four per cross-coupled device, and M01 and MA as
+one unit each. The figures below come from ``signoff sim`` runs of hyst and
+delay at tt, ss_cold and ff_hot (vth = 0.7 and 1.1 V), of iq at tt and of the
+30-sample hyst run, all on the schematic with its 5 fF wire loads. The node
+capacitance comes from a scratch deck (not committed) that drives 1 A of AC
+current into A or B at 100 MHz with the input 100 mV to either side, and
+reads C = Im(1/V) / (2 pi f).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - A, B (fF)
+     - Delay tt (us)
+     - Worst delay (us)
+     - Offset sigma (mV)
+     - Narrowest width (mV)
+     - Pair V_DS (mV)
+     - Supply (nA)
+   * - 0: 6/1 units, I0 = 100 nA
+     - 150 to 223
+     - 3.84 / 3.94
+     - 4.54
+     - 1.68
+     - 42.4
+     - 116
+     - 231.5
+   * - 1: 3/0.5 units, I0 = 100 nA
+     - 50 to 77
+     - 1.54 / 1.59
+     - 1.84
+     - 2.22
+     - 40.6
+     - 161
+     - 233.7
+   * - 2: 3/0.5 units, I0 = 125 nA (kept)
+     - 51 to 83
+     - 1.29 / 1.34
+     - 1.54
+     - 2.23
+     - 41.1
+     - 154
+     - 270.4
+   * - 3: 2.4/0.6 units, I0 = 125 nA
+     - 50 to 100
+     - 1.29 / 1.34
+     - 1.49
+     - 2.24
+     - 41.7
+     - 127
+     - 268.9
+
+The delay is rise / fall at vth = 0.7 V, the worst delay is over every corner
+and threshold, the narrowest width is the static one at ss_cold and
+vth = 1.1 V, and the pair V_DS is read at the flip point at ss_cold,
+1.62 V, vth = 1.1 V (4 U_T is 94 mV there). The largest capacitance in each
+row is the conducting node at ss_cold and vth = 1.1 V, where 100 mV of
+overdrive leaves the INP devices near triode.
+
+Attempt 2 was kept. It keeps W/L at 6, and the fifth tail unit buys about
+0.25 us at tt for 37 nA. Attempt 3 has the widest window, but W/L 4 raises
+V_SG and cuts the pair's V_DS to 127 mV. The short units cost about 1.5 mV of
+window (channel-length modulation of r_h) and raise the offset sigma from
+1.68 to 2.23 mV. The sigma of the width in the same run rose from 2.0 to
+4.0 mV, so at ss_cold (41 mV nominal) a 3 sigma part sits near 29 mV. No row
+holds the width under mismatch, and the 200-sample run of the
+characterisation should look at it.
+
+On the extracted core the same sizes give 2.09 us rise and 2.14 us fall at
+tt and 2.54 us at worst (ss_cold, vth = 0.7 V), so the 2 us goal at tt is
+missed by 0.14 us and stays in ``signoff/pending``. A scratch copy of the tt
+delay run without the wiring capacitors on A and B gave 1.29 / 1.44 us, so
+the drawn wiring of A and B costs about 0.8 us. Without the wiring on Y and
+DOWN it gave 1.84 / 1.79 us.
+
+Drawn core
+----------
+
+``layout/dt_core.tcl`` draws the whole of dt_core in Magic from the kit's
+device generators and writes ``build/layout/dt_core.gds`` (``make layout``).
+Every size and unit count sits in a table at the top of the script, and the
+pitches, tracks and rings follow from it. The core is 66.73 x 20.10 um.
+
+* The cell row is one n-well with an n-tap ring, in the order MCLB, dummy,
+  MA, CA CB LA LB CA CB | CB CA LB LA CB CA, M01, dummy, MCLA. Each of LA,
+  CA, LB and CB is symmetric about the row's axis. Four m2 tracks run over
+  the row (VDD, A, B, VDD), and the gates on A and on B have straps of equal
+  length.
+* The pair is two rows of six 2/4 units, D A B B A D over D B A A B D. The
+  second row is the first mirrored with A and B exchanged, and A and B rise
+  on m3 to the cell row, 11.1 um each, at mirrored places.
+* The tail row holds DUMMY MT MT MTD MT MT MT MHC1 MHC2 DUMMY, turned 90
+  degrees. With five MT units and one diode no exact common centroid exists,
+  and the MT centroid lies 1.3 um from MTD.
+* The inverters, switches, the DOWN mirror and CHOLD sit in a strip to the
+  right, and Y, DOWN and HOLD_B reach the cell row on a channel above its
+  n-well ring, away from the A and B tracks.
+
+``signoff run signoff/dt_core.toml`` passes drc (KLayout deck and Magic's
+full rules), lvs (48 devices) and pex. ``signoff extract`` gives A 31.6 fF
+and B 31.7 fF of wiring, of which 12.4 fF is to VDD (mostly the n-well and
+the VDD tracks beside A and B), 6.0 fF to TAIL and 5.8 fF between A and B.
+With the devices, a scratch AC run on the extracted netlist (as in the
+resize, not committed) reads 77 to 97 fF on A and B over the corners, and
+111 fF on the conducting node at ss_cold, vth = 1.1 V, with 100 mV of
+overdrive. The 80 fF aim is met by the conducting node and missed by about
+15 fF on the off node.
+
+Failures met while drawing:
+
+* **Magic command names.** ``snap`` and ``array`` are Magic commands, so a
+  Tcl proc named snap broke the generators and ``array set`` ran Magic's
+  array. The helpers are named otherwise and use dicts.
+* **Units before the generators.** ``units microns`` made the contact
+  generator refuse every contact. All device cells are made first, and the
+  drawing uses ``snap internal`` with um coordinates.
+* **Silent stop.** Magic stops on a script error and still exits 0, which
+  left an old GDS in place. The make rule removes the GDS first and fails
+  when it is missing or the log holds an error.
+* **Integer halves.** ``5 / 2`` is 2 in Tcl, which moved CHOLD onto the HOLD
+  via and shorted HOLD to VSS through the bottom plate (LVS found it). Sizes
+  are read as reals.
+* **DRC at the short units.** At L = 0.5 the kit's via1 left under 0.14 um
+  of m1 between a gate strap and a strip via. The script draws its own via1,
+  with the m1 surround along y and the m2 surround along x. Further fixes were
+  for nwell.2a (the strip well now joins the cell well), difftap.3 at ring
+  corners, capm.2b and capm.11 near the MIM, and met1.6 on an unused gate pad.
+* **Output high during a supply ramp.** On the extracted core, function and
+  ramp_glitch failed at every corner (OUT rose to 50 % of VDD at 5 us of the
+  10 us ramp, and ramp_glitch read 42 to 65 %). The schematic's 5 fF on Y had
+  held Y down. The extracted Y has as much capacitance to VDD as to VSS, and
+  HOLD, with CHOLD to VSS, stayed low until READY had settled at about
+  0.9 V of supply, so neither clamp was on while M01 pulled Y up. CHOLD now
+  runs from HOLD to VDD in both views, so HOLD follows the ramp and the
+  clamps on A and Y hold from the start. ramp_glitch reads 3.9 to 8.9 % over
+  the corners and 9.1 % at the worst crossing, which is a thin margin. The
+  remaining peak is OUT at about 0.15 V while the supply is near 0.76 V and
+  the output inverters are barely on.
+
 Wake and power-down
 -------------------
 
 PD pulls the tail mirror gate to VSS. A node HOLD is pulled up while PD is
 high or READY is low, and is discharged by two tail units in series (about
-IBIAS/2) behind a READY switch, into 50 fF of cap_mim_m3_1. While HOLD is high,
-node A is clamped to VDD and Y to VSS. HOLD falls about 8 us after READY at
+IBIAS/2) behind a READY switch, into 50 fF of cap_mim_m3_1 to VDD. While HOLD is high,
+node A is clamped to VDD and Y to VSS. In the first cut HOLD fell about 8 us after READY at
 tt (10 us at ss_cold, 6 us at ff_hot), so the clamp on A opens only once the
 tail current flows through B's diode.
 
 * **Clamp released by READY.** A copy of the core whose HOLD discharge is
   gated by READY alone (the plan before the second review) was run through
   the wake bench. After a 100 us PD pulse with OUT high and INP at V_H - 10 mV,
-  OUT went to 100.2 % of VDD at tt, ss_cold and ff_hot, a false wake flag on
-  every release. With the tail-current copy, the same run peaks at 0.0007 %
-  (tt), 0.73 % (ss_cold) and 0.0005 % (ff_hot). The planted fault
-  ``tests/faults/clamp_released_by_ready.patch`` kept this case in CI for the
-  first cut. With the resized core the same slip peaks at only 0.14 to
-  0.84 %, so the fault is no longer caught. When PD rises with OUT high, A is
-  clamped and the tail current that still flows pulls B about 0.4 V below A
-  within microseconds, so the cell wakes low even when the clamp opens with
-  READY.
+  the first cut (6/1 units) went to 100.2 % of VDD at tt, ss_cold and ff_hot,
+  a false wake flag on every release. The planted fault
+  ``clamp_released_by_ready`` kept this case in CI for the first cut. With the
+  resized core the same slip peaks at only 0.14 to 0.84 % (schematic), so the
+  fault is no longer caught. When PD rises with OUT high, A is clamped and the
+  tail current that still flows pulls B about 0.4 V below A within 0.2 us, so
+  the cell wakes low even when the clamp opens with READY. We added a second
+  in-window case to the wake bench, with PD held for 2 ms as between frames,
+  to see whether B drifts back up during a long power-down. It does not (the
+  slip peaks at 0.00003 % there), so the fault stays in, is listed in
+  ``signoff/pending`` as not caught, and the tail copy is kept as a second
+  guard. A slip that the same row does catch, the clamp MCLA drained onto B
+  instead of A, is planted as ``clamp_on_b`` in both views and wakes the cell
+  high.
 * **Y during a supply ramp.** A copy whose Y clamp followed PD alone was run
   through biasstart. OUT peaked at 3.70 %, 5.58 % and 2.02 % of VDD at tt,
   ss_cold and ff_hot, the same as with the clamp on HOLD. The peak comes from
@@ -143,35 +294,16 @@ Benches
 Crossings outside CI
 --------------------
 
-The block benches were also run once at supply and temperature crossings, on
-the same decks with model headers written by hand in scratch folders, because
-``signoff sim --at vdd=...`` stopped with "dt_bias has no schematic" before
-``[library] schematic`` was set. These runs are not repeated by CI. They were
-made on the first cut (6/1 cell units, I0 = 100 nA, thresholds read at the
-crossing of a 0.1 mV/us sweep) and have not been repeated since the resize.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - loop pm_deg
-     - biasstart settle_us
-     - hyst width_mv (vth 0.7 / 1.1 V)
-     - delay fall_us (vth 0.7 / 1.1 V)
-   * - ss, 0 C, 1.98 V
-     - 78.7
-     - 18.7
-     - 45.6 / 44.7
-     - 4.49 / 4.34
-   * - ff, 70 C, 1.62 V
-     - 76.8
-     - 17.0
-     - 53.6 / 52.3
-     - 3.29 / 3.19
-
-loop and biasstart also passed at ss, 70 C, 1.62 V (79.8 deg, 21.0 us) and at
-ff, 0 C, 1.98 V (75.4 deg, 15.3 us). In the loop and biasstart runs the
-resistor followed the process corner.
+``make crossings`` runs loop, biasstart, hyst, delay and cellstart at four
+crossings of the specification's ranges (ss at 0 C and 1.98 V, ff at 70 C
+and 1.62 V, ss with low R and C, ff with high R and C), from
+``crossings/duffel_trip_crossings.toml``, which CI never reads. Its last run,
+on the drawn and extracted dt_core with the dt_bias schematic, is in
+``doc/crossings.rst``. Every binding row was met there. The closest calls are
+ramp_glitch at 9.08 % of VDD (ss with low R and C) against 10 %, and the
+hysteresis width at 41.75 mV (ss at 1.98 V, vth = 1.1 V). The first cut was
+also run at two of the crossings from scratch decks, with the same result
+(every row met).
 
 Review figures
 --------------

@@ -116,9 +116,10 @@ Second review
      - The delay limit is set on the extracted core, but no configuration
        runs the delay bench on an extracted netlist.
      - serious
-     - The dt_core analog configuration will carry the delay rows and their
-       stretch rows when the core is drawn.
-     - listed in ``signoff/pending`` until the layout exists
+     - dt_core is drawn, and signoff/duffel_trip.toml simulates it from its
+       extraction, so the delay rows and their stretch rows run on the
+       extracted core.
+     - ``delay_rise`` and ``delay_fall`` at every corner, extracted core
 
 A third case, in which Y floated during a supply ramp and could lift OUT, did
 not show in simulation. The peak of OUT stayed the same with Y clamped by PD
@@ -159,8 +160,10 @@ yet.
      - serious
      - Each dt_core circuit fault patches both ``xschem/dt_core.sch`` and
        ``layout/dt_core.tcl``, and its build remakes both.
-     - the faults ``swapped_pair_drains`` and ``clamp_released_by_ready``,
-       caught on the extracted core
+     - the faults ``swapped_pair_drains`` and ``clamp_on_b``, caught on the
+       extracted core. ``clamp_released_by_ready`` patches both views too but
+       is no longer caught by the resized core, and is listed in
+       ``signoff/pending``
    * - R7
      - Setting V_s from the swept width and simulating the model on the same
        sweep counts the sweep lag twice, about +13 % at tt and ss_cold.
