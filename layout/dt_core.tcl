@@ -132,13 +132,13 @@ proc port_label {net layer x y} {
 }
 
 # device cells, with the m1 of each terminal in the cell's own frame
-proc device {model w l} {
+proc device {model w l {options {}}} {
     global devices
-    set key "$model $w $l"
+    set key "$model $w $l $options"
     if {[info exists devices($key)]} {
         return $devices($key)
     }
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 m 1 guard 0]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 m 1 guard 0 {*}$options]
     load $cell
     set half [expr {$w / 2.0}]
     set found [dict create]
@@ -163,8 +163,8 @@ proc device {model w l} {
 
 # place a device centred at x y, turned 0 or 90 degrees clockwise, and return
 # its terminal boxes by side in the top cell's frame
-proc place {model w l x y {orient 0}} {
-    lassign [device $model $w $l] cell found
+proc place {model w l x y {orient 0} {options {}}} {
+    lassign [device $model $w $l $options] cell found
     if {$orient eq "0"} {
         getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
     } else {
@@ -172,6 +172,9 @@ proc place {model w l x y {orient 0}} {
     }
     set result [dict create]
     dict for {side bounds} $found {
+        if {$bounds eq ""} {
+            continue
+        }
         lassign $bounds x1 y1 x2 y2
         switch $orient {
             0 {
@@ -232,6 +235,45 @@ proc strip_to {strip side y} {
     return $x
 }
 
+# via stack up to an m3 track, its x kept for the track's span
+proc tap {track x y} {
+    global taps
+    via12 $x $y
+    dict lappend taps $track $x
+}
+
+# ends of a mirrored pair of tracks, one running right to its riser edge at
+# riser and the other left to -riser, both as long as the longer needs
+proc mirrored_spans {right left riser} {
+    global taps
+    set right_taps [dict get $taps $right]
+    set left_taps [dict get $taps $left]
+    set inner [expr {max(-[tcl::mathfunc::min {*}$right_taps], [tcl::mathfunc::max {*}$left_taps]) + 0.15}]
+    set outer [expr {max($riser, [tcl::mathfunc::max {*}$right_taps] + 0.15, 0.15 - [tcl::mathfunc::min {*}$left_taps])}]
+    return [list [expr {-$inner}] $outer [expr {-$outer}] $inner]
+}
+
+set taps [dict create]
+
+# Cell units on A or B keep drain and source m1 only around their vias, and
+# units gated by A or B have only the gate contact that they use, to keep the
+# sidewall capacitance between those nodes and VDD down.
+proc unit_options {drain gate} {
+    set options {}
+    switch $drain {
+        A { lappend options viasrc 50 viadrn -20 }
+        B { lappend options viasrc 50 viadrn +20 }
+    }
+    switch $gate {
+        A { lappend options botc 0 }
+        B { lappend options topc 0 }
+    }
+    return $options
+}
+
+# nets of each unit: drain gate
+set cell_nets [dict create LA {A A} CA {A B} LB {B B} CB {B A} M01 {Y A} MA {DOWN B} DUMMY {VDD VDD}]
+
 # Every device cell is made before drawing starts, because measuring one
 # loads it as the edit cell.
 foreach {model group} {
@@ -239,6 +281,9 @@ foreach {model group} {
     pfet_01v8 inv nfet_01v8 inv pfet_01v8 hold nfet_01v8 hold nfet_01v8 down nfet_01v8 switch
 } {
     device $model {*}[dims $group]
+}
+foreach {drain gate} [concat {*}[dict values $cell_nets]] {
+    device pfet_01v8 {*}[dims cell] [unit_options $drain $gate]
 }
 set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w [lindex [dims cap] 0] l [lindex [dims cap] 1]]
 
@@ -253,9 +298,11 @@ lassign [dims cap] cap_w cap_l
 
 # hysteresis cell row
 set cell_pitch [expr {$cell_l + 1.2}]
-set cell_vdd [expr {max(1.2, $cell_w / 2 - 0.3)}]
-set track_a 0.6
-set track_b -0.6
+# The VDD straps run inside the A and B tracks, which keeps A and B as far
+# apart as the unit strips allow.
+set cell_vdd 0.6
+set track_a [expr {max(1.2, $cell_w / 2 - 0.3)}]
+set track_b [expr {-$track_a}]
 set cell_via [expr {$cell_w / 2 + 0.85}]
 set cell_ring [expr {$cell_w / 2 + 1.6}]
 set channel_down [expr {$cell_w / 2 + 2.6}]
@@ -280,15 +327,12 @@ set cell_left [expr {-($cell_units - 1) / 2.0 * $cell_pitch}]
 set cell_right [expr {-$cell_left}]
 set cell_ring_x [expr {$cell_right + 2.3}]
 
-# nets of each unit: drain gate
-set cell_nets [dict create LA {A A} CA {A B} LB {B B} CB {B A} M01 {Y A} MA {DOWN B} DUMMY {VDD VDD}]
-
 for {set i 0} {$i < $cell_units} {incr i} {
     set kind [lindex $cell_row $i]
     set x [expr {$cell_left + $i * $cell_pitch}]
     if {$kind eq "MCLA"} {
         set t [place pfet_01v8 {*}[dims clamp] $x $track_a]
-        via1 [cx [dict get $t w]] $track_a
+        tap A [cx [dict get $t w]] $track_a
         hwire m1 [x1 [dict get $t e]] $cell_ring_x $track_a 0.3
         gate_to [dict get $t n] $cell_via
         via2 [cx [dict get $t n]] $cell_via
@@ -299,20 +343,20 @@ for {set i 0} {$i < $cell_units} {incr i} {
     }
     if {$kind eq "MCLB"} {
         set t [place pfet_01v8 {*}[dims clamp] $x $track_b]
-        via1 [cx [dict get $t e]] $track_b
+        tap B [cx [dict get $t e]] $track_b
         hwire m1 [expr {-$cell_ring_x}] [x2 [dict get $t w]] $track_b 0.3
         gate_to [dict get $t s] [expr {-$cell_vdd}]
         continue
     }
-    set t [place pfet_01v8 $cell_w $cell_l $x 0]
     lassign [dict get $cell_nets $kind] drain gate
+    set t [place pfet_01v8 $cell_w $cell_l $x 0 0 [unit_options $drain $gate]]
     set west [dict get $t w]
     set east [dict get $t e]
     via1 [cx $east] $cell_vdd
     via1 [cx $east] [expr {-$cell_vdd}]
     switch $drain {
-        A { via1 [cx $west] $track_a }
-        B { via1 [cx $west] $track_b }
+        A { tap A [cx $west] $track_a }
+        B { tap B [cx $west] $track_b }
         VDD {
             via1 [cx $west] $cell_vdd
             via1 [cx $west] [expr {-$cell_vdd}]
@@ -334,10 +378,20 @@ for {set i 0} {$i < $cell_units} {incr i} {
     if {$drain eq $gate && $drain in {A B}} {
         set level [expr {$drain eq "A" ? $track_a : $track_b}]
         rect m1 [x1 $west] [expr {$level - 0.18}] [expr {$x + 0.13}] [expr {$level + 0.18}]
+
+        # The drain and gate vias of a diode unit are too close for separate
+        # m2 landings, so one m2 bar joins them.
+        rect m2 [expr {[cx $west] - 0.18}] [expr {$level - 0.13}] [expr {$x + 0.18}] [expr {$level + 0.13}]
     }
     switch $gate {
-        A { gate_to [dict get $t n] $track_a }
-        B { gate_to [dict get $t s] $track_b }
+        A {
+            gate_to [dict get $t n] $track_a
+            if {$drain ne "A"} { tap A [cx [dict get $t n]] $track_a }
+        }
+        B {
+            gate_to [dict get $t s] $track_b
+            if {$drain ne "B"} { tap B [cx [dict get $t s]] $track_b }
+        }
         VDD {
             set pad [dict get $t n]
             rect m1 [x1 $west] [expr {$cell_vdd - 0.18}] [x2 $east] [y2 $pad]
@@ -365,11 +419,14 @@ set pair_right [expr {-$pair_left}]
 set pair_reach [expr {$pair_right + $pair_l / 2 + 0.3}]
 set ring_left [expr {-$pair_reach - 1.2}]
 set ring_middle [expr {$pair_reach + 1.2}]
-set riser_a [expr {$pair_reach + 0.7}]
-set riser_inm [expr {$riser_a + 1.0}]
-set riser_tail [expr {$riser_a + 2.0}]
-set riser_b [expr {-$riser_a}]
+set riser_inm [expr {$pair_reach + 1.7}]
+set riser_tail [expr {$pair_reach + 2.7}]
 set riser_inp [expr {-$riser_inm}]
+
+# A and B rise in the gap between each end dummy of the cell row and its
+# neighbour, clear of their m1, so that their tracks stop short of the pair ends.
+set riser_a [expr {$cell_right - 1.5 * $cell_pitch + 0.1}]
+set riser_b [expr {-$riser_a}]
 
 set ring_half [expr {max(($pair_w + 1.2) / 2 + $pair_w / 2 + 2.1, $tail_l / 2 + 0.9)}]
 set ring_top [expr {-$cell_ring - 1.5}]
@@ -406,20 +463,24 @@ foreach row {0 1} {
         }
         via1 [cx $east] $y
         if {[lindex $pair_pattern $row [expr {$j - 1}]] eq "A"} {
-            via1 [cx $west] [expr {$y + $pair_track}]
+            tap A$row [cx $west] [expr {$y + $pair_track}]
             gate_to [dict get $t $pad] $inp
+            dict lappend taps INP$row [cx [dict get $t $pad]]
         } else {
-            via1 [cx $west] [expr {$y - $pair_track}]
+            tap B$row [cx $west] [expr {$y - $pair_track}]
             gate_to [dict get $t $pad] $inm
+            dict lappend taps INM$row [cx [dict get $t $pad]]
         }
     }
-    hwire m2 [expr {$riser_b - 0.2}] [expr {$riser_a + 0.2}] [expr {$y + $pair_track}]
-    hwire m2 [expr {$riser_b - 0.2}] [expr {$riser_a + 0.2}] [expr {$y - $pair_track}]
+
+    # A and B on m3 and the inputs on m2, each only as far as its units and riser
+    lassign [mirrored_spans A$row B$row [expr {$riser_a + 0.15}]] a_low a_high b_low b_high
+    hwire m3 $a_low $a_high [expr {$y + $pair_track}] 0.3
+    hwire m3 $b_low $b_high [expr {$y - $pair_track}] 0.3
+    lassign [mirrored_spans INM$row INP$row [expr {$riser_inm + 0.2}]] inm_low inm_high inp_low inp_high
+    hwire m2 $inp_low $inp_high $inp
+    hwire m2 $inm_low $inm_high $inm
     hwire m2 [expr {$pair_left}] [expr {$riser_tail + 0.2}] $y
-    hwire m2 [expr {$riser_inp - 0.2}] [expr {$riser_inm + 0.2}] $inp
-    hwire m2 [expr {$riser_inp - 0.2}] [expr {$riser_inm + 0.2}] $inm
-    via2 $riser_a [expr {$y + $pair_track}]
-    via2 $riser_b [expr {$y - $pair_track}]
     via2 $riser_tail $y
     via2 $riser_inp $inp
     via2 $riser_inm $inm
@@ -427,15 +488,19 @@ foreach row {0 1} {
     lappend pair_inm $inm
 }
 
-# A and B risers, equal in length
-set cell_track_end [expr {max($cell_right, $riser_a) + 0.2}]
-hwire m2 [expr {-$cell_track_end}] $cell_track_end $track_a
-hwire m2 [expr {-$cell_track_end}] $cell_track_end $track_b
+# cell tracks and the A and B risers, equal in length
+lassign [mirrored_spans A B [expr {$riser_a + 0.15}]] a_low a_high b_low b_high
+hwire m3 $a_low $a_high $track_a 0.3
+hwire m3 $b_low $b_high $track_b 0.3
 set low_row [lindex $pair_rows 1]
-vwire m3 $riser_a [expr {$low_row + $pair_track - 0.2}] [expr {$track_a + 0.2}]
-vwire m3 $riser_b [expr {$low_row - $pair_track - 0.2}] [expr {$track_b + 0.2}]
-via2 $riser_a $track_a
-via2 $riser_b $track_b
+set riser_start [expr {$low_row + $pair_track - 0.2}]
+set riser_length [expr {$track_a + 0.2 - $riser_start}]
+vwire m3 $riser_a $riser_start [expr {$riser_start + $riser_length}]
+
+# B's lowest pair track is nearer to its cell track than A's is, so B's riser
+# runs on past the cell track to the same length as A's.
+set riser_start [expr {$low_row - $pair_track - 0.2}]
+vwire m3 $riser_b $riser_start [expr {$riser_start + $riser_length}]
 vwire m3 $riser_inp [expr {[lindex $pair_inp 1] - 0.2}] [expr {[lindex $pair_inp 0] + 0.2}]
 vwire m3 $riser_inm [expr {[lindex $pair_inm 1] - 0.2}] [expr {[lindex $pair_inm 0] + 0.2}]
 
@@ -685,8 +750,8 @@ port_label INP metal3 $riser_inp $row_mid
 port_label INM metal3 $riser_inm $row_mid
 port_label PD metal2 [expr {[lindex [dict get $span PD] 0] - 0.17}] $track_pd
 port_label IBIAS metal3 $ibias_x [expr {$ibias_track + 1.0}]
-port_label A metal2 0 $track_a
-port_label B metal2 0 $track_b
+port_label A metal3 0 $track_a
+port_label B metal3 0 $track_b
 port_label TAIL metal2 0 [lindex $pair_rows 0]
 
 # write
