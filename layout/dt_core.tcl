@@ -9,6 +9,7 @@ set size(inv)    {0.42 0.5}   ;# MYP MYN MOP MON MPDP MPDN MHIP MHIN
 set size(hold)   {0.42 1}     ;# MHR MHP MHS MTOFF
 set size(down)   {0.5 1}      ;# MDD M02
 set size(switch) {0.42 0.15}  ;# MCLY
+set size(outclamp) {0.42 0.35} ;# MCLO, nfet_01v8_lvt
 set size(cap)    {5 5}        ;# CHOLD
 
 # unit counts
@@ -279,6 +280,7 @@ set cell_nets [dict create LA {A A} CA {A B} LB {B B} CB {B A} M01 {Y A} MA {DOW
 foreach {model group} {
     pfet_01v8 cell nfet_01v8_lvt pair nfet_01v8 tail pfet_01v8 clamp
     pfet_01v8 inv nfet_01v8 inv pfet_01v8 hold nfet_01v8 hold nfet_01v8 down nfet_01v8 switch
+    nfet_01v8_lvt outclamp
 } {
     device $model {*}[dims $group]
 }
@@ -573,6 +575,7 @@ set track_y [expr {$strip_n + 1.8}]
 set track_hold [expr {$strip_n + 2.4}]
 set track_mix [expr {$strip_n + 3.0}]
 set track_spare [expr {$strip_n + 3.6}]
+set track_out [expr {$strip_n + 4.2}]
 
 # columns of a pfet over an nfet: name, size and nets (drain gate source)
 set strip {
@@ -585,8 +588,9 @@ set strip {
     {{} {} {}                   MDD down {DOWN DOWN VSS}}
     {{} {} {}                   M02 down {Y DOWN VSS}}
     {{} {} {}                   MTOFF hold {IBIAS PD VSS}}
+    {{} {} {}                   MCLO outclamp {OUT HOLD VSS} nfet_01v8_lvt}
 }
-set level [dict create PD $track_pd Y $track_y HOLD $track_hold PD_B $track_mix Y_B $track_mix DOWN $track_mix]
+set level [dict create PD $track_pd Y $track_y HOLD $track_hold PD_B $track_mix Y_B $track_mix DOWN $track_mix OUT $track_out]
 
 set span [dict create]
 
@@ -617,10 +621,13 @@ foreach column $strip {
 set p_end [expr {$strip_first + ($p_columns - 1) * $strip_pitch + 1.4}]
 set column_index 0
 foreach column $strip {
-    lassign $column p_name p_size p_nets n_name n_size n_nets
+    lassign $column p_name p_size p_nets n_name n_size n_nets n_model
+    if {$n_model eq ""} {
+        set n_model nfet_01v8
+    }
     set x [expr {$strip_first + $column_index * $strip_pitch}]
     incr column_index
-    set nt [place nfet_01v8 {*}[dims $n_size] $x $strip_n]
+    set nt [place $n_model {*}[dims $n_size] $x $strip_n]
     widen_pad [dict get $nt s]
     lassign $n_nets n_drain n_gate n_source
     set paired 0
@@ -646,6 +653,7 @@ foreach column $strip {
             }
             OUT {
                 port_label OUT metal1 $drain_x [expr {($strip_n + $strip_p) / 2}]
+                strip_net OUT $drain_x
             }
             default {
                 strip_net $n_drain $drain_x

@@ -79,6 +79,7 @@ group("power-down and wake", 2800, 0, [
     ("MCLA", PFET, ("A", "HOLD_B", "VDD", "VDD"), (0.42, 0.5), "A clamp while HOLD high, well over I0"),
     ("MCLB", PFET, ("B", "VDD", "VDD", "VDD"), (0.42, 0.5), "dummy clamp: B sees the junction of MCLA"),
     ("MCLY", NFET, ("Y", "HOLD", "VSS", "VSS"), SWITCH, "Y clamp while HOLD high"),
+    ("MCLO", LVT, ("OUT", "HOLD", "VSS", "VSS"), (0.42, 0.35), "OUT clamp while HOLD high, lvt: holds OUT low from about 0.35 V of a supply ramp"),
 ])
 group("wire loads", 3500, 0, [
     ("CWA", WIRE, ("A", "VSS"), "5f", "estimated wire load"),
