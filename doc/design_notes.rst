@@ -168,16 +168,17 @@ Drawn core
 ``layout/dt_core.tcl`` draws the whole of dt_core in Magic from the kit's
 device generators and writes ``build/layout/dt_core.gds`` (``make layout``).
 Every size and unit count sits in a table at the top of the script, and the
-pitches, tracks and rings follow from it. The core is 66.73 x 20.10 um.
+pitches, tracks and rings follow from it. The core is 69.13 x 20.10 um.
 
 * The cell row is one n-well with an n-tap ring, in the order MCLB, dummy,
   MA, CA CB LA LB CA CB | CB CA LB LA CB CA, M01, dummy, MCLA. Each of LA,
-  CA, LB and CB is symmetric about the row's axis. Four m2 tracks run over
-  the row (VDD, A, B, VDD), and the gates on A and on B have straps of equal
-  length.
+  CA, LB and CB is symmetric about the row's axis. A and B run on m3 at
+  +1.2 and -1.2 um, outside the two VDD straps on m2, and the gates on A and
+  on B have straps of equal length.
 * The pair is two rows of six 2/4 units, D A B B A D over D B A A B D. The
   second row is the first mirrored with A and B exchanged, and A and B rise
-  on m3 to the cell row, 11.1 um each, at mirrored places.
+  on m3 to the cell row at x = +12 and -12 um, with risers of equal
+  length.
 * The tail row holds DUMMY MT MT MTD MT MT MT MHC1 MHC2 DUMMY, turned 90
   degrees. With five MT units and one diode no exact common centroid exists,
   and the MT centroid lies 1.3 um from MTD.
@@ -186,14 +187,32 @@ pitches, tracks and rings follow from it. The core is 66.73 x 20.10 um.
   n-well ring, away from the A and B tracks.
 
 ``signoff run signoff/dt_core.toml`` passes drc (KLayout deck and Magic's
-full rules), lvs (48 devices) and pex. ``signoff extract`` gives A 31.6 fF
-and B 31.7 fF of wiring, of which 12.4 fF is to VDD (mostly the n-well and
-the VDD tracks beside A and B), 6.0 fF to TAIL and 5.8 fF between A and B.
-With the devices, a scratch AC run on the extracted netlist (as in the
-resize, not committed) reads 77 to 97 fF on A and B over the corners, and
-111 fF on the conducting node at ss_cold, vth = 1.1 V, with 100 mV of
-overdrive. The 80 fF aim is met by the conducting node and missed by about
-15 fF on the off node.
+full rules), lvs and pex.
+
+The first drawn version put 31.6 fF of wiring on A and 31.7 fF on B
+(``signoff extract``), of which 12.4 fF was to VDD, 6.0 fF to TAIL and
+5.8 fF between A and B, and the delay at tt was 2.09 us rise and 2.14 us
+fall. Scratch extractions with single vias of A left out showed where it
+came from. The cell-row units held 10.6 fF, mostly the sideways coupling
+between A's drain strips and the neighbouring VDD source strips, and the
+m2 tracks and the risers held the rest. The second version runs A and B on
+m3 over the row and in the pair, cuts every track to the length that its
+connections need, puts the VDD straps inside the A and B tracks (so A and B
+are 2.4 um apart), keeps only the m1 of each unit that its vias need and
+only the gate contact that is used, and moves the risers in from 16 to
+12 um. A now carries 19.7 fF and B 19.4 fF (VDD 7.6, B 4.7, VSS 2.6, TAIL
+2.1 fF), and the delay at tt is 1.84 us rise and 1.93 us fall, inside the
+2 us goal. Joining the drain and gate vias of each diode unit with one m2
+bar was needed to clear m2.2 once the m2 track was gone.
+
+With the devices, the node capacitance of the extracted core is read by
+``make nodecap`` (AC current into A or B at 100 MHz, both states, every
+corner and threshold) into ``doc/node_capacitance.rst``. The first drawn
+version read 77 to 97 fF there. The second reads 64 to 80 fF at tt, at most
+84 fF at ss_cold, and 97 fF on the conducting node at ss_cold, vth = 1.1 V,
+where 100 mV of overdrive leaves the INP devices near triode. The 80 fF aim
+therefore holds at tt and ff_hot and is missed by about 4 fF on the off node
+at ss_cold.
 
 Failures met while drawing:
 
@@ -221,10 +240,14 @@ Failures met while drawing:
   HOLD, with CHOLD to VSS, stayed low until READY had settled at about
   0.9 V of supply, so neither clamp was on while M01 pulled Y up. CHOLD now
   runs from HOLD to VDD in both views, so HOLD follows the ramp and the
-  clamps on A and Y hold from the start. ramp_glitch reads 3.9 to 8.9 % over
-  the corners and 9.1 % at the worst crossing, which is a thin margin. The
-  remaining peak is OUT at about 0.15 V while the supply is near 0.76 V and
-  the output inverters are barely on.
+  clamps on A and Y hold from the start. That left ramp_glitch at 3.9 to
+  8.9 % over the corners and 9.1 % at the worst crossing, with OUT at about
+  0.15 V while the supply passed 0.76 V and the output inverters were
+  barely on. An OUT clamp MCLO (nfet_01v8_lvt 0.42/0.35, gate HOLD) now
+  holds OUT low once the supply passes about 0.35 V. In scratch copies of the
+  ss_cold ramp an nfet_01v8 clamp of 0.42/0.15 gave 6.6 % and one of 1/0.15
+  gave 5.6 %, and the lvt clamp 4.1 %. In the CI run ramp_glitch now reads
+  at most 6.98 % (ss_cold).
 
 Wake and power-down
 -------------------
@@ -300,8 +323,9 @@ and 1.62 V, ss with low R and C, ff with high R and C), from
 ``crossings/duffel_trip_crossings.toml``, which CI never reads. Its last run,
 on the drawn and extracted dt_core with the dt_bias schematic, is in
 ``doc/crossings.rst``. Every binding row was met there. The closest calls are
-ramp_glitch at 9.08 % of VDD (ss with low R and C) against 10 %, and the
-hysteresis width at 41.75 mV (ss at 1.98 V, vth = 1.1 V). The first cut was
+ramp_glitch at 7.09 % of VDD (ss with low R and C) against 10 %, and the
+hysteresis width at 41.68 mV (ss at 1.98 V, vth = 1.1 V). Before the OUT
+clamp was added, ramp_glitch read 9.08 % at the same crossing. The first cut was
 also run at two of the crossings from scratch decks, with the same result
 (every row met).
 
