@@ -13,7 +13,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_BENCHES := func hyst delay iq
 
-.PHONY: all netlist schematics layout layout-plot sim crossings test check venv clean
+.PHONY: all netlist schematics layout layout-plot sim crossings nodecap test check venv clean
 
 all: netlist
 
@@ -96,6 +96,15 @@ crossings: netlist venv
 	$(PYTHON) -m duffel_trip.crossings --config $(CROSSINGS) --runs build/crossings \
 	  --benches "$(CROSSING_BENCHES)" --command "$(CROSSING_SIM) --corner CORNER --out build/crossings/CORNER" \
 	  $(CROSSING_CORNERS) > doc/crossings.rst
+
+# node capacitance of A and B on the drawn core, outside CI
+NODECAP_SIM := signoff sim $(CONFIG) hyst --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/nodecap/runs
+
+nodecap: netlist layout venv
+	rm -rf build/nodecap
+	$(NODECAP_SIM) > build/nodecap.log 2>&1 || { tail -n 20 build/nodecap.log; exit 1; }
+	$(PYTHON) -m duffel_trip.nodecap --runs build/nodecap/runs/spec/hyst --work build/nodecap/ac \
+	  --command "$(NODECAP_SIM)" > doc/node_capacitance.rst
 
 test: venv
 	$(PYTHON) -m pytest -q tests
