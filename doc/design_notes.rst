@@ -207,12 +207,13 @@ bar was needed to clear m2.2 once the m2 track was gone.
 
 With the devices, the node capacitance of the extracted core is read by
 ``make nodecap`` (AC current into A or B at 100 MHz, both states, every
-corner and threshold) into ``doc/node_capacitance.rst``. The first drawn
-version read 77 to 97 fF there. The second reads 64 to 80 fF at tt, at most
-84 fF at ss_cold, and 97 fF on the conducting node at ss_cold, vth = 1.1 V,
-where 100 mV of overdrive leaves the INP devices near triode. The 80 fF aim
-therefore holds at tt and ff_hot and is missed by about 4 fF on the off node
-at ss_cold.
+corner and threshold, the whole macro at its operating point) into
+``doc/node_capacitance.rst``. It reads 65 to 79 fF at tt, 63 to 76 fF at
+ff_hot and 66 to 84 fF at ss_cold, with 86 fF on the conducting node at
+ss_cold, vth = 1.1 V, where 100 mV of overdrive leaves the INP devices near
+triode. The 80 fF aim therefore holds at tt and ff_hot and is missed by
+about 4 fF at ss_cold. A scratch run of the same measurement on the first
+drawn version, with IBIAS from a current source, read 77 to 97 fF.
 
 Failures met while drawing:
 
