@@ -152,8 +152,9 @@ yet.
      - serious
      - [library] sets no ``netlist``. The schematic key serves dt_bias and
        dt_core gets its ``layout`` key.
-     - the note "dt_core was extracted" in the CI log of
-       ``signoff/duffel_trip.toml``, and the source column of the README
+     - the CI log of ``signoff/duffel_trip.toml``, whose note names only
+       dt_bias and the load inverter as "simulated from the SPICE netlist,
+       with no layout extracted", and the source column of the README
    * - R6
      - The two dt_core circuit faults patched the schematic only, which is no
        longer simulated once the extraction is.
