@@ -88,8 +88,9 @@ First review
      - CI time estimate of about 9 minutes on 8 cores.
      - minor
      - No change needed.
-     - ``.ci/run`` on a clean clone took 1 min 22 s in all, about 6 CPU
-       minutes
+     - ``.ci/run`` on a clean clone took 1 min 22 s for the first cut and
+       2 min 36 s (about 13 CPU minutes) with the drawn core, its analog
+       configuration and four faults
 
 Second review
 -------------

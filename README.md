@@ -72,13 +72,13 @@ and C). Where a row runs at vth = 0.7 and 1.1 V, the worst of both is shown.
 | delay, goal | at most 2 us | 1.84 us rise, 1.93 us fall (met) | tt | extracted dt_core |
 | supply_current | at most 600 nA, goal 300 nA | 270.4 nA | tt | extracted dt_core |
 | powerdown_current | at most 10 nA | 0.20 nA | ff_hot | extracted dt_core |
-| wake_glitch | at most 10 % of VDD | 0.05 % | every corner | extracted dt_core |
+| wake_glitch | at most 10 % of VDD | 0.05 % | ss_cold, vth 0.7 V | extracted dt_core |
 | wake_detect | 1 | 1 | every corner | extracted dt_core |
 | loop_phase_margin | at least 55 deg | 76.8 deg | ff_hot | dt_bias schematic |
 | bias_startup | at most 40 us | 22.4 us | ss_cold | dt_bias schematic |
 | cell_startup | at most 20 us | 2.15 us | ss_cold | extracted dt_core |
 | function_typical, function | 1 | 1 | every corner | extracted dt_core |
-| wake_in_window (own row) | at most 10 % of VDD | 0.06 % | every corner | extracted dt_core |
+| wake_in_window (own row) | at most 10 % of VDD | 0.06 % | ss_cold, vth 1.1 V | extracted dt_core |
 | ramp_glitch (own row) | at most 10 % of VDD | 6.98 % | ss_cold | extracted dt_core |
 | model_hysteresis | at most 10 % | not built | | model |
 
