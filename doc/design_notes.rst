@@ -219,7 +219,7 @@ Failures met while drawing:
 
 * **Magic command names.** ``snap`` and ``array`` are Magic commands, so a
   Tcl proc named snap broke the generators and ``array set`` ran Magic's
-  array. The helpers are named otherwise and use dicts.
+  array. The geometry procs are named otherwise and use dicts.
 * **Units before the generators.** ``units microns`` made the contact
   generator refuse every contact. All device cells are made first, and the
   drawing uses ``snap internal`` with um coordinates.
