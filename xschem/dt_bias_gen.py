@@ -121,15 +121,18 @@ for index in range(10):
 y = -400
 text(0, y - 130, "start-up leg and reference branch, on until READY", 0.4)
 mos("p", 0, y, "Mleg_enable", 0.42, 0.5, "LEG_SUPPLY", "PD", "VDD", "VDD", "PD: leg off")
-leg_nets = ["LEG_SUPPLY"] + [f"LEG{index}" for index in range(1, 8)]
-for index in range(7):
-    mos("p", (1 + index) * step, y, f"Mleg{index + 1}", 0.55, 20, leg_nets[index + 1], "VSS", leg_nets[index], "VDD",
-        "7 in series: 50 to 120 nA" if index == 0 else "leg stack")
+
+
+def stack(column, prefix, net, first_note, note):
+    nets = ["LEG_SUPPLY"] + [f"{net}{index}" for index in range(1, 8)]
+    for index in range(7):
+        mos("p", (column + index) * step, y, f"{prefix}{index + 1}", 0.55, 20, nets[index + 1], "VSS", nets[index],
+            "VDD", first_note if index == 0 else note)
+
+
+stack(1, "Mleg", "LEG", "7 in series: 50 to 120 nA", "leg stack")
 mos("p", 8 * step, y, "Mleg_switch", 0.42, 0.5, "G", "READY", "LEG7", "VDD", "at the G end, so the stack keeps its charge")
-reference_nets = ["LEG_SUPPLY"] + [f"REF{index}" for index in range(1, 8)]
-for index in range(7):
-    mos("p", (9 + index) * step, y, f"Mref{index + 1}", 0.55, 20, reference_nets[index + 1], "VSS", reference_nets[index], "VDD",
-        "copy of the leg stack" if index == 0 else "reference stack")
+stack(9, "Mref", "REF", "copy of the leg stack", "reference stack")
 mos("p", 16 * step, y, "Mref_switch", 0.42, 0.5, "START", "READY", "REF7", "VDD", "minimum switch")
 mos("n", 17 * step, y, "Mstart_diode", 4, 1, "START", "START", "VSS", "VSS", "W/L 4/1: ratio 38 to Msense_pull")
 mos("n", 18 * step, y, "Mclamp_start", 0.42, 0.5, "START", "PD", "VSS", "VSS", "PD: mirror gate low")
