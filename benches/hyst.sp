@@ -40,7 +40,6 @@ let vh_mv = 0
 let vl_mv = 0
 let width_mv = 0
 let centre_mv = 1000
-let vds_flip_mv = 0
 
 * Thresholds are read 2 us before OUT switches. The flip couples back through
 * the pair's C_gd and kicks INP by several mV through its 1 MOhm source.
@@ -73,11 +72,10 @@ if swept
   alterparam up_from = $&up_from
   alterparam down_from = $&down_from
   reset
-  save v(vdd) v(inp) v(inm) v(out) v(xdut.xcore.a) v(xdut.xcore.tail)
+  save v(vdd) v(inp) v(inm) v(out)
   tran 0.1u 1490u 0 1u
   let half = vecmax(v(vdd))/2
   let input = v(inp) - v(inm)
-  let drain = v(xdut.xcore.a) - v(xdut.xcore.tail)
   let start = vecmax(v(out)*(time ge 45u)*(time le 61u))
   let top = vecmin(v(out)+10*((time lt 755u)+(time gt 771u)))
   let finish = vecmax(v(out)*(time ge 1465u))
@@ -88,18 +86,13 @@ if swept
     let static_fall = static_fall - 2u
     meas tran upper find input at=$&static_rise
     meas tran lower find input at=$&static_fall
-
-    * pair V_DS 20 us (0.2 mV) past the flip, once A has settled
-    let settled = static_rise + 22u
-    meas tran pair_vds find drain at=$&settled
     let vh_mv = 1000*upper
     let vl_mv = 1000*lower
     let width_mv = vh_mv - vl_mv
     let centre_mv = (vh_mv + vl_mv)/2
-    let vds_flip_mv = 1000*pair_vds
   end
 end
-print vh_mv vl_mv width_mv centre_mv vds_flip_mv width_swept_mv
+print vh_mv vl_mv width_mv centre_mv width_swept_mv
 .endc
 
 .end
