@@ -346,12 +346,12 @@ Review figures
      - 1 at vth = 0.7 and 1.1 V
      - wake, ss_cold, schematic
    * - pair V_DS at the flip point, ss_cold, 1.62 V, vth = 1.1 V
-     - 155.2 mV (4 U_T is 94 mV at 0 C)
-     - hyst, ss_cold, vth = 1.1 V, extracted dt_core, first step of
-       ``make nodecap`` (``vds_flip_mv``, read 0.2 mV past the static V_H)
+     - 155.8 mV (4 U_T is 94 mV at 0 C)
+     - ``make nodecap``, operating point 0.2 mV past the static V_H of its
+       hyst run, extracted dt_core (doc/node_capacitance.rst)
    * - hysteresis width at ss_cold, vth = 1.1 V
      - 41.19 mV static (42.20 mV at 0.1 mV/us)
-     - same run
+     - hyst, first step of ``make nodecap``, extracted dt_core
    * - hysteresis width at ff_hot, vth = 1.1 V
      - 49.97 mV static (50.78 mV at 0.1 mV/us)
-     - same run
+     - same hyst run

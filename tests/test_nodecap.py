@@ -45,3 +45,27 @@ def test_known_capacitor_is_recovered(tmp_path, farads, expected):
     deck = f"known capacitor\nc1 a 0 {farads}\nr1 a 0 10meg\niac 0 a dc 0 ac 1\n{nodecap.measure_control('a')}.end\n"
     output = nodecap.run_ngspice(deck, tmp_path, "known")
     assert nodecap.read_capacitance(output, need_op=False) == pytest.approx(expected, rel=0.01)
+
+
+def test_tail_becomes_a_port_when_asked():
+    core = CORE.replace("X1 VDD b a VDD", "X1 VDD b a VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5\nX2 tail INP a VSS")
+    text = nodecap.expose_nodes(core, ("a", "b", "tail"))
+    assert ".subckt dt_core VDD VSS INP INM PD READY IBIAS OUT a b tail\n" in text
+    with pytest.raises(nodecap.MeasureError, match="TAIL"):
+        nodecap.expose_nodes(CORE, ("a", "b", "tail"))
+
+
+def test_vds_deck_sits_past_the_threshold(tmp_path):
+    deck = nodecap.pair_vds_deck("* header", tmp_path / "cells.spice", 1.1, 21.3)
+    assert "vinp inp_src 0 1.1215" in deck
+    assert "print vds_mv" in deck
+
+
+@pytest.mark.parametrize("log", ["width_mv = 44.7\n", "vh_mv = 0\n", "vh_mv = nan\n", "vh_mv = 2x\n"])
+def test_missing_or_broken_threshold_fails(log):
+    with pytest.raises(nodecap.MeasureError):
+        nodecap.read_vh(log)
+
+
+def test_reads_the_threshold():
+    assert nodecap.read_vh("width_mv = 44.7\nvh_mv = 22.316\n") == pytest.approx(22.316)

@@ -21,17 +21,18 @@ class MeasureError(Exception):
     pass
 
 
-def expose_nodes(cells: str) -> str:
-    """Give the dt_core subcircuit two more ports, its nets A and B."""
+def expose_nodes(cells: str, nodes: tuple[str, ...] = ("a", "b")) -> str:
+    """Give the dt_core subcircuit more ports, its inner nets (A and B unless told)."""
     pattern = re.compile(r"^(\.subckt dt_core VDD VSS INP INM PD READY IBIAS OUT)\s*$", re.MULTILINE | re.IGNORECASE)
     match = pattern.search(cells)
     if not match:
         raise MeasureError("no dt_core subcircuit with the port order VDD VSS INP INM PD READY IBIAS OUT")
     body = cells[match.end():cells.lower().index(".ends", match.end())]
     names = {token.lower() for token in re.findall(r"[A-Za-z_][\w.]*", body)}
-    if "a" not in names or "b" not in names:
-        raise MeasureError("dt_core has no nets named A and B")
-    return cells[:match.start()] + match.group(1) + " a b" + cells[match.end():]
+    missing = [node for node in nodes if node not in names]
+    if missing:
+        raise MeasureError(f"dt_core has no nets named {' and '.join(node.upper() for node in missing)}")
+    return cells[:match.start()] + match.group(1) + " " + " ".join(nodes) + cells[match.end():]
 
 
 def measure_control(node: str, checks: str = "") -> str:
@@ -48,8 +49,7 @@ print c_ff
 """
 
 
-def macro_deck(header: str, cells: Path, vth: float, offset: float, node: str) -> str:
-    checks = f"""let vr_error = abs(v(xdut.xbias.vr) - v(vref))/v(vref)
+OPERATING_CHECKS = """let vr_error = abs(v(xdut.xbias.vr) - v(vref))/v(vref)
 let split = abs(v(a) - v(b))
 let op_ok = 1
 if vr_error gt 0.02
@@ -59,12 +59,15 @@ if split lt 0.3
   let op_ok = 0
 end
 print op_ok"""
+
+
+def macro_deck(header: str, cells: Path, vth: float, offset: float, control: str, source: str = "") -> str:
     return f"""duffel-trip node capacitance
 {header}
 .include {cells}
-.subckt duffel_trip_probe VDD VSS INP INM VREF PD OUT A B
+.subckt duffel_trip_probe VDD VSS INP INM VREF PD OUT A B TAIL
 xbias VDD VSS VREF PD IBIAS READY dt_bias
-xcore VDD VSS INP INM PD READY IBIAS OUT A B dt_core
+xcore VDD VSS INP INM PD READY IBIAS OUT A B TAIL dt_core
 .ends duffel_trip_probe
 
 vdd vdd 0 {{vdd}}
@@ -77,25 +80,59 @@ rinm inm_src inm 10k
 vinp inp_src 0 {vth + offset}
 rinp inp_src inp 1meg
 vpd pd 0 0
-xdut vdd vss inp inm vref pd out a b duffel_trip_probe
+xdut vdd vss inp inm vref pd out a b tail duffel_trip_probe
 xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
-iac 0 {node} dc 0 ac 1
-{measure_control(node, checks)}.end
+{source}{control}.end
 """
 
 
-def read_capacitance(output: str, need_op: bool = True) -> float:
+def capacitance_deck(header: str, cells: Path, vth: float, offset: float, node: str) -> str:
+    return macro_deck(header, cells, vth, offset, measure_control(node, OPERATING_CHECKS),
+                      f"iac 0 {node} dc 0 ac 1\n")
+
+
+def pair_vds_deck(header: str, cells: Path, vth: float, vh_mv: float) -> str:
+    """Operating point 0.2 mV past the static V_H, where only the high state is left."""
+    control = f""".control
+set num_threads=1
+op
+{OPERATING_CHECKS}
+let vds_mv = 1000*(v(a) - v(tail))
+print vds_mv
+.endc
+"""
+    return macro_deck(header, cells, vth, (vh_mv + 0.2) / 1000, control)
+
+
+def read_figure(output: str, name: str, need_op: bool = True) -> float:
     if need_op:
         op = re.search(rf"^op_ok\s*=\s*({NUMBER})\s*$", output, re.MULTILINE)
         if not op:
             raise MeasureError("ngspice printed no op_ok")
         if float(op.group(1)) != 1:
             raise MeasureError("the operating point is not the running state (VR off VREF or A and B not split)")
-    found = re.search(rf"^c_ff\s*=\s*({NUMBER})\s*$", output, re.MULTILINE)
+    found = re.search(rf"^{name}\s*=\s*({NUMBER})\s*$", output, re.MULTILINE)
     if not found:
-        raise MeasureError("ngspice printed no c_ff")
+        raise MeasureError(f"ngspice printed no {name}")
     value = float(found.group(1))
-    if not math.isfinite(value) or value <= 0:
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} = {value} is not a number")
+    return value
+
+
+def read_vh(log: str) -> float:
+    found = re.search(rf"^vh_mv\s*=\s*({NUMBER})\s*$", log, re.MULTILINE)
+    if not found:
+        raise MeasureError("the hyst run printed no vh_mv")
+    value = float(found.group(1))
+    if not 0 < value < 100:
+        raise MeasureError(f"vh_mv = {value} is no threshold of a working window")
+    return value
+
+
+def read_capacitance(output: str, need_op: bool = True) -> float:
+    value = read_figure(output, "c_ff", need_op)
+    if value <= 0:
         raise MeasureError(f"c_ff = {value} is not a capacitance")
     return value
 
@@ -128,14 +165,14 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--command", required=True, help="the command that made the runs, for the report")
     arguments = parser.parse_args(argv)
 
-    rows, failures = [], []
+    rows, saturation, failures = [], [], []
     for corner in CORNERS:
         try:
             header, cells = corner_files(arguments.runs, corner)
             extracted = "Cw" in cells
             probe = arguments.work / corner / "cells.spice"
             probe.parent.mkdir(parents=True, exist_ok=True)
-            probe.write_text(expose_nodes(cells))
+            probe.write_text(expose_nodes(cells, ("a", "b", "tail")))
         except (OSError, ValueError, MeasureError) as error:
             failures.append(f"{corner}: {error}")
             continue
@@ -145,13 +182,22 @@ def main(argv: list[str] | None = None) -> int:
                 for node in ("a", "b"):
                     name = f"{corner}_{vth}_{state.split()[1]}_{node}"
                     try:
-                        deck = macro_deck(header, probe.resolve(), vth, offset, node)
+                        deck = capacitance_deck(header, probe.resolve(), vth, offset, node)
                         output = run_ngspice(deck, arguments.work / corner, name)
                         values.append(f"{read_capacitance(output):.1f}")
                     except MeasureError as error:
                         failures.append(f"{name}: {error}")
                         values.append("failed")
                 rows.append([corner, f"{vth} V", state, *values, "extracted" if extracted else "schematic"])
+            name = f"{corner}_{vth}_vds"
+            try:
+                vh_mv = read_vh((arguments.runs / f"{corner}_vth_{vth}" / "run.log").read_text())
+                output = run_ngspice(pair_vds_deck(header, probe.resolve(), vth, vh_mv), arguments.work / corner, name)
+                vds = f"{read_figure(output, 'vds_mv'):.1f}"
+            except (OSError, MeasureError) as error:
+                failures.append(f"{name}: {error}")
+                vh_mv, vds = float("nan"), "failed"
+            saturation.append([corner, f"{vth} V", f"{vh_mv:.2f}", vds, "extracted" if extracted else "schematic"])
 
     print("Node capacitance of A and B")
     print("===========================")
@@ -169,6 +215,18 @@ def main(argv: list[str] | None = None) -> int:
     print("   :header-rows: 1")
     print()
     for cells in [["corner", "vth", "state", "A (fF)", "B (fF)", "dt_core"], *rows]:
+        print(f"   * - {cells[0]}")
+        for cell in cells[1:]:
+            print(f"     - {cell}")
+    print()
+    print("The INP pair unit must stay saturated where the cell flips. Its V_DS is read")
+    print("at the operating point with INP 0.2 mV above the static V_H of the same run,")
+    print("where only the high state is left. 4 U_T is 94 mV at 0 C and 117 mV at 70 C.")
+    print()
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    for cells in [["corner", "vth", "static V_H (mV)", "V_DS of MP (mV)", "dt_core"], *saturation]:
         print(f"   * - {cells[0]}")
         for cell in cells[1:]:
             print(f"     - {cell}")
