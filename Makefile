@@ -13,7 +13,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_BENCHES := func hyst delay iq
 
-.PHONY: all netlist schematics layout layout-plot sim crossings nodecap test check venv clean
+.PHONY: all netlist schematics layout layout-plot model sim crossings nodecap test check venv clean
 
 all: netlist
 
@@ -64,6 +64,16 @@ doc/plots/dt_core_layout.png: build/layout/dt_core.gds layout/plot_layout.py
 	mkdir -p $(@D)
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
+# Verilog-A model
+OSDI := build/model/duffel_trip_va.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/duffel_trip_va.va
+	mkdir -p $(@D)
+	rm -f $@
+	openvaf $< -o $@
+
 # main benches at typical
 sim: netlist venv
 	mkdir -p build/sim
@@ -106,11 +116,11 @@ nodecap: netlist layout venv
 	$(PYTHON) -m duffel_trip.nodecap --runs build/nodecap/runs/spec/hyst --work build/nodecap/ac \
 	  --command "$(NODECAP_SIM)" > doc/node_capacitance.rst
 
-test: venv
+test: venv model
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs
-check: netlist schematics layout test
+check: netlist schematics layout model test
 	signoff lock
 	@status=0; \
 	for config in $(CONFIGS); do \

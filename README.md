@@ -40,7 +40,8 @@ short script beside it (`dt_bias_gen.py`, `dt_core_gen.py`). The top level
 drawn by the Magic script `layout/dt_core.tcl` from the PDK's device
 generators (69.13 x 20.10 um), and every row below simulates Magic's
 extraction of it. dt_bias is not drawn and is simulated from its schematic.
-The Verilog-A model is not built yet (see `signoff/pending`).
+The Verilog-A model `model/duffel_trip_va.va`, fitted to the transistors at
+every corner by the model bench, is described in `doc/model.rst`.
 
 ![dt_core layout](doc/plots/dt_core_layout.png)
 
@@ -121,7 +122,8 @@ current and delay moves with it.
 ## Commands
 
 ```
-make check      # netlists, schematics, layout, pytest, signoff lock, signoff run on each configuration, pending
+make check      # netlists, schematics, layout, model, pytest, signoff lock, signoff run on each configuration, pending
+make model      # build/model/duffel_trip_va.osdi from model/duffel_trip_va.va (OpenVAF)
 make sim        # func, hyst, delay and iq at tt, with a short table
 make layout     # build/layout/dt_core.gds from layout/dt_core.tcl
 make layout-plot  # doc/plots/dt_core_layout.png from the GDS
