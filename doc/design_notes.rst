@@ -274,9 +274,17 @@ tail current flows through B's diode.
   to see whether B drifts back up during a long power-down. It does not (the
   slip peaks at 0.00003 % there), so the fault stays in, is listed in
   ``signoff/pending`` as not caught, and the tail copy is kept as a second
-  guard. A slip that the same row does catch, the clamp MCLA drained onto B
-  instead of A, is planted as ``clamp_on_b`` in both views and wakes the cell
-  high.
+  guard. A third case was run once from a scratch deck on the extracted core,
+  with and without the slip: the supply ramps with PD already high, and PD
+  is released 100 us later with INP at INM + 12 mV and INM + 19 mV (inside the
+  window at every corner). OUT peaked at 0.028 to 0.050 % of VDD over tt,
+  ss_cold and ff_hot in both copies. Just before release A sat at VDD and B
+  0.33 to 0.55 V below it (with the slip), and inside the window both states
+  are stable, so the cell keeps that preset however early the clamp opens.
+  The slip cannot be seen at the pins of this core, and the fault stays
+  listed as not caught. A slip that the same row does catch, the clamp MCLA
+  drained onto B instead of A, is planted as ``clamp_on_b`` in both views and
+  wakes the cell high.
 * **Y during a supply ramp.** A copy whose Y clamp followed PD alone was run
   through biasstart. OUT peaked at 3.70 %, 5.58 % and 2.02 % of VDD at tt,
   ss_cold and ff_hot, the same as with the clamp on HOLD. The peak comes from
