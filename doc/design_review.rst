@@ -133,9 +133,7 @@ Third review
 
 The third review read the resized plan, the drawn core's sign-off and the
 model against the tool's behaviour and the figures of the first cut, and
-integrated the model's equation numerically. It simulated nothing. R7, R8 and
-m10 to m12 belong to the model and the characterisation, which are not built
-yet.
+integrated the model's equation numerically. It simulated nothing.
 
 .. list-table::
    :header-rows: 1
@@ -172,14 +170,18 @@ yet.
      - serious
      - V_s and tau are searched until the model reads the transistors' width
        and delay on the same decks.
-     - pending row ``duffel_trip:spec:model_hysteresis`` (model not built)
+     - ``model_hysteresis`` at every corner (0.90 to 1.26 % in CI, with the
+       search started from the fold formula, which reads 45.73 against
+       45.08 mV at tt)
    * - R8
      - A fault that moves r_h is refitted into the model, so
        ``model_hysteresis`` cannot see it.
      - serious
      - The model bench prints its fitted width, and an own row
        ``model_width`` holds it to 30 to 80 mV, with a planted r_h fault.
-     - pending rows ``duffel_trip_va`` and ``model_fault``
+     - own row ``model_width`` at every corner, and the planted fault
+       ``three_cross_units`` (r_h = 1.5 in both views), which it catches at
+       22.4 to 27.3 mV
    * - m8
      - The clamp MCLA gives node A metal and junction that B lacks.
      - minor
@@ -209,4 +211,6 @@ yet.
        current has no source at the other corners.
      - minor
      - The model bench runs iq and pd itself at each corner.
-     - pending row ``duffel_trip_va`` (model not built)
+     - the model bench, which prints the transistors' idd_low_na,
+       idd_high_na and ipd_na at every corner and reads them back on the
+       model within 1 %
