@@ -116,6 +116,12 @@ nodecap: netlist layout venv
 	$(PYTHON) -m duffel_trip.nodecap --runs build/nodecap/runs/spec/hyst --work build/nodecap/ac \
 	  --command "$(NODECAP_SIM)" > doc/node_capacitance.rst
 
+# long records on the model and the PD and wake waveform, outside CI
+.PHONY: records
+
+records: netlist layout model venv
+	$(PYTHON) -m duffel_trip.records
+
 test: venv model
 	$(PYTHON) -m pytest -q tests
 
