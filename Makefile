@@ -13,7 +13,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_BENCHES := func hyst delay iq
 
-.PHONY: all netlist schematics layout layout-plot sim crossings nodecap test check venv clean
+.PHONY: all netlist schematics layout layout-plot sim crossings nodecap characterise plots test check venv clean
 
 all: netlist
 
@@ -105,6 +105,47 @@ nodecap: netlist layout venv
 	$(NODECAP_SIM) > build/nodecap.log 2>&1 || { tail -n 20 build/nodecap.log; exit 1; }
 	$(PYTHON) -m duffel_trip.nodecap --runs build/nodecap/runs/spec/hyst --work build/nodecap/ac \
 	  --command "$(NODECAP_SIM)" > doc/node_capacitance.rst
+
+# characterisation sweeps outside CI, each one signoff sim run read into a CSV
+TEMPERATURES := 0,10,20,27,30,40,50,60,70
+SWEEPS := hyst_temperature hyst_threshold delay_overdrive supply_voltage supply_temperature \
+  powerdown_temperature wakeup offset_30 offset_200
+SWEEP_hyst_temperature := hyst --corner tt --at vth=0.9 --at temp=$(TEMPERATURES) --samples 0
+SWEEP_hyst_threshold := hyst --corner tt --at vth=0.7,0.75,0.8,0.85,0.9,0.95,1.0,1.05,1.1 --samples 0
+SWEEP_delay_overdrive := delay --corner tt,ss_cold,ff_hot --at vth=0.9 \
+  --at overdrive=0.005,0.0075,0.01,0.015,0.02,0.03,0.05,0.075,0.1 --samples 0
+SWEEP_supply_voltage := iq --corner tt --at vdd=1.62,1.71,1.8,1.89,1.98
+SWEEP_supply_temperature := iq --corner tt --at temp=$(TEMPERATURES)
+SWEEP_powerdown_temperature := pd --corner tt,ff_hot --at vdd=1.98 --at temp=$(TEMPERATURES)
+SWEEP_wakeup := wakeup --corner tt,ss_cold,ff_hot --at vth=0.7,0.9,1.1
+SWEEP_offset_30 := hyst --corner tt --samples 30
+SWEEP_offset_200 := hyst --corner tt --samples 200
+sweep_command = signoff sim $(CONFIG) $(SWEEP_$(1)) -j 2 --out build/characterise/$(1)
+
+# A failed point is kept in its table as a failed row, so every sweep runs
+# and the target fails at the end.
+characterise: netlist layout venv
+	rm -rf build/characterise
+	@status=0; \
+	for sweep in $(SWEEPS); do \
+	  $(MAKE) --no-print-directory sweep-$$sweep || status=1; \
+	done; \
+	$(PYTHON) -m duffel_trip.characterise sigma doc/characterisation/offset_30.csv \
+	  doc/characterisation/offset_200.csv > doc/characterisation/offset_sigma.csv || status=1; \
+	cat doc/characterisation/offset_sigma.csv; \
+	$(MAKE) --no-print-directory plots || status=1; \
+	exit $$status
+
+sweep-%:
+	@mkdir -p build/characterise doc/characterisation
+	@echo "$(call sweep_command,$*)"
+	@$(call sweep_command,$*) > build/characterise/$*.log 2>&1; echo $$? > build/characterise/$*.rc
+	@grep '^row ' build/characterise/$*.log || tail -n 5 build/characterise/$*.log
+	$(PYTHON) -m duffel_trip.characterise run --command "$(call sweep_command,$*)" \
+	  --log build/characterise/$*.log --status build/characterise/$*.rc > doc/characterisation/$*.csv
+
+plots: venv
+	$(PYTHON) -m duffel_trip.plots --tables doc/characterisation --out doc/plots
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -2,7 +2,7 @@ duffel-trip delay for steps 20 mV beyond each threshold
 .include spice/duffel_trip.spice
 
 .param vdd=1.8 vth=0.9 vref=0.4
-.param low=0 high=0
+.param low=0 high=0 overdrive=0.02
 
 vvss vss 0 0
 vvdd vdd 0 pwl(0 0 10u {vdd})
@@ -17,12 +17,15 @@ rinm inm_source inm 10k
 * second at 0.01 mV/us past each, from 5 mV short of it, for the static ones.
 * The third turns both sweeps off and steps INP between levels taken from them.
 .param coarse=1 fine=0 up_from=0 down_from=0 span=0.007
+* overdrive in the third run alone, where both sweeps are off
+.param beyond={overdrive*(1-coarse-fine)}
 vcoarse inp_source slow pwl(0 {-0.1*coarse} 50u {-0.1*coarse} 2050u {0.1*coarse} 4050u {-0.1*coarse})
 vfine slow step pwl(0 {-0.1*fine} 50u {-0.1*fine}
 + 60u {fine*up_from} 760u {fine*(up_from+span)}
 + 770u {fine*down_from} 1470u {fine*(down_from-span)}
 + 1480u {-0.1*fine})
-vstep step 0 pwl(0 {vth+low} 60u {vth+low} 60.01u {vth+high} 90u {vth+high} 90.01u {vth+low})
+vstep step 0 pwl(0 {vth+low-beyond} 60u {vth+low-beyond} 60.01u {vth+high+beyond}
++ 90u {vth+high+beyond} 90.01u {vth+low-beyond})
 rinp inp_source inp 1meg
 
 xdut vdd vss inp inm vref pd out duffel_trip
@@ -86,13 +89,13 @@ if swept
     let static_fall = static_fall - 2u
     meas tran upper find input at=$&static_rise
     meas tran lower find input at=$&static_fall
-    let low = lower - 0.02
-    let high = upper + 0.02
+    let low = lower
+    let high = upper
     let found = 1
   end
 end
 
-* steps, 20 mV beyond each static threshold
+* steps, overdrive beyond each static threshold
 if found
   alterparam fine = 0
   alterparam low = $&low
