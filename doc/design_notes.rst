@@ -322,6 +322,16 @@ Benches
   analysis opens a new plot, so values carried from one transient to the next
   are made before the first one. ``reset`` drops the save list, so it is
   repeated after every ``reset``.
+* **Supply current ringing after PD entry.** In the first PD and wake
+  waveform (``benches/pd_wake.sp``) the trapezoidal rule made i(vdd) ring by
+  about 1 uA peak after PD entry, around a mean of a few nA. That deck uses
+  Gear integration, which removed the ringing and moved READY by 0.04 us. The
+  CI benches keep the default method.
+* **Model at the first operating point.** The first model gave every deck a
+  "singular matrix" warning at its operating point, which ngspice starts
+  from all nodes at zero and which the decks reach with the supply still at
+  zero. The model now blends its drive with tanh(VDD / 0.1 V), so that it is
+  held low and draws nothing at zero supply, and the warnings are gone.
 
 Crossings outside CI
 --------------------

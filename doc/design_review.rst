@@ -2,11 +2,12 @@ Design review findings
 ======================
 
 The plan was reviewed before any design work by hand calculation from the kit's
-model cards, and again later by reading the plan against the specification.
-Neither review simulated anything. The rows and benches in the last column
-run on the built design in CI. Each finding below is held by a bench or a
-row of ``signoff/duffel_trip.toml``, or is listed in ``signoff/pending`` where
-its part is not built yet.
+model cards, again by reading the plan against the specification, and a third
+time after the resize and before the layout and model. No review simulated
+anything. The rows and benches in the last column run on the built design in
+CI, except the two characterisation tables of ``make characterise``, which
+run outside it. Each finding below is held by a bench, a row of
+``signoff/duffel_trip.toml`` or one of those tables.
 
 First review
 ------------
@@ -70,7 +71,7 @@ First review
      - ngspice drops the temperature coefficient of res_xhigh_po.
      - minor
      - The spread is stated beside the results. No row can hold it.
-     - a note in the README (the datasheet is not written yet)
+     - a note in the README and the known limits of ``doc/datasheet.rst``
    * - m5
      - A loop bench on a half-started bias, or a cellstart bench whose cell has
        already resolved, reads a good figure.
@@ -200,12 +201,16 @@ integrated the model's equation numerically. It simulated nothing.
        overdrives by 2 to 3 mV.
      - minor
      - Overdrive is counted from the static threshold.
-     - not built yet (characterisation)
+     - ``make characterise``, ``doc/characterisation/delay_overdrive.csv``
+       (the delay bench's ``overdrive`` parameter, 5 to 100 mV past the
+       static thresholds, at every corner)
    * - m11
      - 30 samples know the offset sigma only to about 13 %.
      - minor
      - A 200-sample run outside CI.
-     - not built yet (characterisation)
+     - ``make characterise``, ``doc/characterisation/offset_200.csv``:
+       centre sigma 2.63 mV, known to about 5 %, against 2.58 mV from the
+       30 samples of the offset row
    * - m12
      - iq runs only at tt and pd only at ff_hot, so the model's supply
        current has no source at the other corners.

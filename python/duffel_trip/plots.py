@@ -66,47 +66,41 @@ def centre_axis(axes, values: list[float]) -> None:
     axes.set_ylim(middle - half, middle + half)
 
 
-def hysteresis_temperature(table: Table, path: Path) -> None:
-    temperatures = table.column("temp")
-    widths = table.column("width_mv")
-    n = ideality(temperatures, widths)
-    line = [min(temperatures), max(temperatures)]
-
+def window_plot(table: Table, path: Path, key: str, xlabel: str, title: str, extra=None) -> None:
+    """Width over centre against one swept quantity; extra(upper) adds lines to the width panel."""
+    values = table.column(key)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.2), sharex=True,
                                           gridspec_kw={"height_ratios": [2, 1]})
-    upper.plot(temperatures, widths, "o-", label="V_H - V_L (static)")
-    upper.plot(temperatures, table.column("width_swept_mv"), "s--", ms=4, label="at 0.1 mV/us")
-    upper.plot(line, [ideal_width_mv(t, n) for t in line], "k:", label=f"2 n U_T ln 2, n = {n:.3f} (fit)")
+    upper.plot(values, table.column("width_mv"), "o-", label="V_H - V_L (static)")
+    upper.plot(values, table.column("width_swept_mv"), "s--", ms=4, label="at 0.1 mV/us")
+    if extra:
+        extra(upper)
     upper.set_ylabel("width (mV)")
-    upper.set_title("Hysteresis against temperature, tt, 1.8 V, INM = 0.9 V")
+    upper.set_title(title)
     upper.legend(fontsize=8)
     upper.grid(alpha=0.3)
-    lower.plot(temperatures, table.column("centre_mv"), "o-", color="tab:green")
+    lower.plot(values, table.column("centre_mv"), "o-", color="tab:green")
     centre_axis(lower, table.column("centre_mv"))
     lower.set_ylabel("centre (mV)")
-    lower.set_xlabel("temperature (C)")
+    lower.set_xlabel(xlabel)
     lower.grid(alpha=0.3)
     footnote(figure, [table])
     save(figure, path, footnote_lines([table]))
+
+
+def hysteresis_temperature(table: Table, path: Path) -> None:
+    temperatures = table.column("temp")
+    n = ideality(temperatures, table.column("width_mv"))
+    line = [min(temperatures), max(temperatures)]
+
+    def ideal(upper) -> None:
+        upper.plot(line, [ideal_width_mv(t, n) for t in line], "k:", label=f"2 n U_T ln 2, n = {n:.3f} (fit)")
+
+    window_plot(table, path, "temp", "temperature (C)", "Hysteresis against temperature, tt, 1.8 V, INM = 0.9 V", ideal)
 
 
 def hysteresis_threshold(table: Table, path: Path) -> None:
-    thresholds = table.column("vth")
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.2), sharex=True,
-                                          gridspec_kw={"height_ratios": [2, 1]})
-    upper.plot(thresholds, table.column("width_mv"), "o-", label="V_H - V_L (static)")
-    upper.plot(thresholds, table.column("width_swept_mv"), "s--", ms=4, label="at 0.1 mV/us")
-    upper.set_ylabel("width (mV)")
-    upper.set_title("Hysteresis against threshold, tt, 1.8 V, 27 C")
-    upper.legend(fontsize=8)
-    upper.grid(alpha=0.3)
-    lower.plot(thresholds, table.column("centre_mv"), "o-", color="tab:green")
-    centre_axis(lower, table.column("centre_mv"))
-    lower.set_ylabel("centre (mV)")
-    lower.set_xlabel("INM (V)")
-    lower.grid(alpha=0.3)
-    footnote(figure, [table])
-    save(figure, path, footnote_lines([table]))
+    window_plot(table, path, "vth", "INM (V)", "Hysteresis against threshold, tt, 1.8 V, 27 C")
 
 
 def delay_overdrive(table: Table, path: Path) -> None:

@@ -574,16 +574,22 @@ def save(figure, path: Path) -> None:
     pyplot().close(figure)
 
 
-def plot_cycling(path: Path, wave, cut: list[Frame], v_h: float, v_l: float, mean_na: float, run: Run) -> None:
-    plt = pyplot()
-    t = wave["time"] * 1e3
+def pd_input_panels(plt, t, wave):
+    """Four stacked panels, the first two holding PD and INP - INM."""
     figure, axes = plt.subplots(4, 1, figsize=(9, 6.5), sharex=True)
     axes[0].plot(t, wave["pd"], color="tab:gray")
     axes[0].set_ylabel("PD (V)")
     axes[1].plot(t, (wave["inp"] - wave["inm"]) * 1e3, color="tab:blue")
+    axes[1].set_ylabel("INP - INM (mV)")
+    return figure, axes
+
+
+def plot_cycling(path: Path, wave, cut: list[Frame], v_h: float, v_l: float, mean_na: float, run: Run) -> None:
+    plt = pyplot()
+    t = wave["time"] * 1e3
+    figure, axes = pd_input_panels(plt, t, wave)
     for level in (v_h, v_l):
         axes[1].axhline(level * 1e3, color="tab:red", linestyle=":", linewidth=0.8)
-    axes[1].set_ylabel("INP - INM (mV)")
     axes[2].plot(t, wave["out"], color="tab:green")
     for frame in cut:
         axes[2].plot(frame.expected.times * 1e3, np.where(frame.expected.senses > 0, 1.9, -0.1), "k|", markersize=8)
@@ -630,11 +636,7 @@ def plot_chatter(path: Path, results, v_h: float, v_l: float, run: Run) -> None:
 def plot_pd_wake(path: Path, points, timing, run: Run) -> None:
     plt = pyplot()
     t = points["time"] * 1e6
-    figure, axes = plt.subplots(4, 1, figsize=(9, 6.5), sharex=True)
-    axes[0].plot(t, points["pd"], color="tab:gray")
-    axes[0].set_ylabel("PD (V)")
-    axes[1].plot(t, (points["inp"] - points["inm"]) * 1e3, color="tab:blue")
-    axes[1].set_ylabel("INP - INM (mV)")
+    figure, axes = pd_input_panels(plt, t, points)
     axes[2].plot(t, points["out"], color="tab:green", label="OUT")
     axes[2].plot(t, points["ready"], color="tab:olive", linestyle="--", label="READY")
     axes[2].set_ylabel("V")

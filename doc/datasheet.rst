@@ -1,0 +1,571 @@
+duffel-trip nanopower comparator
+=================================
+
+duffel-trip is a continuous-time threshold comparator macro for SKY130. It
+watches a slow sensor node on INP and raises OUT when the node rises above a
+threshold set on INM, with about 45 mV of built-in hysteresis, and draws
+about 270 nA from 1.8 V. PD powers it down to well under a nanoampere with
+OUT held low, and the comparator always wakes in its low state.
+
+The window comes straight from the four-transistor hysteresis cell
+("Comparators", section 1.2). A weak-inversion nfet_01v8_lvt pair drives a
+p-type cross-coupled cell with four cross units for every two diode units
+(r_h = 2), so the width is 2 n U_T ln 2 and grows with absolute
+temperature. There is no preamplifier
+and no trim. A voltage-to-current converter (dt_bias) biases the comparator
+from a 0.4 V reference on VREF.
+
+Features
+--------
+
+* 270 nA at 1.8 V and 27 C, 323 nA at worst over the corners
+* hysteresis 41 to 51 mV over process, supply and temperature, centred on
+  INM with a 2.6 mV offset sigma
+* about 2 us from a 20 mV overdrive
+* 1 MOhm source impedance on INP, threshold 0.7 to 1.1 V on INM
+* power-down below 1 nA, OUT held low, defined wake-up state
+* behavioural Verilog-A model for system simulation
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     -
+   * - INP
+     - analog input
+     - sensor node. Gate input, no DC current.
+   * - INM
+     - analog input
+     - threshold, 0.7 to 1.1 V. Gate input, no DC current.
+   * - VREF
+     - analog input
+     - bias reference, 0.4 V. Gate input, no DC current. The bias current
+       is VREF over an on-chip 10 MOhm res_xhigh_po resistor.
+   * - PD
+     - digital input
+     - power-down, active high, VDD levels
+   * - OUT
+     - digital output
+     - high once INP has risen above INM + V_H, low once it has fallen
+       below INM + V_L. Low while PD is asserted.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supply VDD
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - Threshold on INM
+     - 0.7 V
+     - 0.9 V
+     - 1.1 V
+   * - VREF
+     -
+     - 0.4 V
+     -
+   * - Source resistance on INP
+     -
+     -
+     - 1 MOhm
+   * - Load on OUT
+     -
+     - one sky130_fd_sc_hd__inv_1
+     -
+
+Every figure below was taken with INP driven through 1 MOhm, INM and VREF
+through 10 kOhm, input edges of 10 ns or slower and OUT loaded by one
+sky130_fd_sc_hd__inv_1.
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
+0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), and over INM = 0.7
+and 1.1 V where a row runs at both. Typical is tt. Every figure simulates
+the extracted layout of dt_core with dt_bias and the load inverter from
+their schematics. The Run column names where each figure comes from:
+
+* CI is ``make check``, which runs ``signoff run signoff/duffel_trip.toml``
+  (the rows of the specification and the project's own rows);
+* model bench is the transistor side of the ``model`` bench in the same
+  run, at INM = 0.9 V;
+* a file name is a table of ``make characterise`` in
+  ``doc/characterisation/``, which names its command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 9 9 9 7 16
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+   * - Hysteresis width V_H - V_L
+     - static thresholds
+     - 41.19
+     - 45.08
+     - 50.86
+     - mV
+     - CI (typ: hyst_threshold.csv, 0.9 V)
+   * - Width at tt
+     - 0 to 70 C
+     - 42.03
+     -
+     - 50.12
+     - mV
+     - hyst_temperature.csv
+   * - Width, mismatch
+     - tt, 200 samples
+     - 34.56
+     - 45.26
+     -
+     - mV
+     - offset_200.csv
+   * - Width sigma, mismatch
+     - tt, 200 samples
+     -
+     - 3.73
+     -
+     - mV
+     - offset_200.csv
+   * - Upper threshold V_H
+     - INP - INM
+     - 20.52
+     - 22.51
+     - 25.39
+     - mV
+     - hyst_threshold.csv, README table
+   * - Lower threshold V_L
+     - INP - INM
+     - -25.5
+     - -22.57
+     - -20.7
+     - mV
+     - hyst_threshold.csv, README table
+   * - Centre of the window, systematic
+     - (V_H + V_L) / 2
+     - -0.08
+     - -0.03
+     - -0.03
+     - mV
+     - CI
+   * - Centre offset sigma
+     - tt, 200 samples
+     -
+     - 2.63
+     -
+     - mV
+     - offset_200.csv
+   * - Centre offset sigma
+     - tt, 30 samples (offset row, at most 8 mV)
+     -
+     - 2.58
+     -
+     - mV
+     - CI
+   * - Delay, rising
+     - V_L - 20 mV to V_H + 20 mV
+     - 1.54
+     - 1.84
+     - 2.19
+     - us
+     - CI
+   * - Delay, falling
+     - V_H + 20 mV to V_L - 20 mV
+     - 1.59
+     - 1.93
+     - 2.28
+     - us
+     - CI
+   * - Delay, rising
+     - 5 mV past the static V_H, INM 0.9 V
+     - 3.39
+     - 4.04
+     - 4.69
+     - us
+     - delay_overdrive.csv
+   * - Delay, rising
+     - 100 mV past the static V_H, INM 0.9 V
+     - 0.79
+     - 0.94
+     - 1.09
+     - us
+     - delay_overdrive.csv
+   * - Supply current, OUT low
+     - enabled
+     - 231.6
+     - 270.4
+     - 322.6
+     - nA
+     - CI (typ, supply_current row) and model bench
+   * - Supply current, OUT high
+     - enabled
+     - 181.1
+     - 210.0
+     - 249.0
+     - nA
+     - model bench
+   * - Supply current, OUT low, tt
+     - 1.62 to 1.98 V
+     - 268.4
+     -
+     - 272.5
+     - nA
+     - supply_voltage.csv
+   * - Power-down current
+     - PD high, VREF, INP and INM applied
+     - 0.13
+     - 0.15
+     - 0.20
+     - nA
+     - model bench (max: powerdown_current row, CI)
+   * - Power-down current at 1.98 V
+     - tt and ff, 0 to 70 C
+     - 0.17
+     -
+     - 0.20
+     - nA
+     - powerdown_temperature.csv
+   * - Wake-up time
+     - PD release to the earliest crossing that OUT detects
+     - 6.25
+     - 9.18
+     - 13.87
+     - us
+     - CI (wake_time row) and wakeup.csv
+   * - Power-down entry time
+     - PD asserted to OUT below 10 % of VDD
+     - 3.0
+     - 5.0
+     - 10.0
+     - ns
+     - CI (pd_entry_time row)
+   * - Bias start-up
+     - supply ramp or PD release, until the bias has settled
+     - 14.9
+     -
+     - 22.4
+     - us
+     - CI (bias_startup row)
+   * - OUT during wake-up
+     - PD released 50 mV below V_L
+     -
+     - 0.03
+     - 0.05
+     - % of VDD
+     - CI (wake_glitch row)
+   * - OUT during a supply ramp
+     - PD low, INP 100 mV below INM
+     - 2.56
+     -
+     - 6.98
+     - % of VDD
+     - CI (ramp_glitch row)
+   * - Cell start-up from the symmetric state
+     - +-0.5 mV input
+     - 1.30
+     -
+     - 2.15
+     - us
+     - CI (cell_startup row)
+   * - Bias loop phase margin
+     - internal
+     - 76.8
+     -
+     - 78.8
+     - deg
+     - CI (loop_phase_margin row)
+
+The hysteresis rows hold the width to 30 to 80 mV at every corner without
+mismatch. With mismatch, the narrowest of 200 samples at tt was 34.6 mV. No
+mismatch run was made at ss_cold, where the mean width is 41.2 mV, so with
+the tt sigma of 3.7 mV a 3-sigma part there would sit near 30 mV. A design
+that needs a guaranteed width should allow for that.
+
+The currents do not include the temperature coefficient of the bias
+resistor, which ngspice drops (see Known limits).
+
+Typical curves
+--------------
+
+The plots are made by ``make plots`` (``python/duffel_trip/plots.py``) from
+the tables in ``doc/characterisation/`` alone, and each names the command of
+its run. All are simulated on the extracted dt_core with the dt_bias
+schematic.
+
+The width rises with temperature, from 42.0 mV at 0 C to 50.1 mV at 70 C,
+while the centre stays within 0.1 mV of INM. That is 19 % over the range,
+a little less than the 26 % of the PTAT line 2 n U_T ln 2 (n = 1.25, fitted
+through the origin) that the plot shows beside it. The width read
+at 0.1 mV/us is about 1 mV wider, because the cell lags behind the sweep.
+
+.. image:: plots/hysteresis_temperature.png
+   :width: 70%
+
+Over the threshold range the width falls by 0.8 mV, from 45.5 mV at
+INM = 0.7 V to 44.7 mV at 1.1 V, because the pair's V_DS at the flip point
+shrinks.
+
+.. image:: plots/hysteresis_threshold.png
+   :width: 70%
+
+The delay is counted from the step at the source, and the overdrive from
+the static threshold. Below about 10 mV the delay grows quickly, so a sensor
+that crosses the threshold slowly will see OUT switch a few microseconds
+after the static threshold is passed.
+
+.. image:: plots/delay_overdrive.png
+   :width: 70%
+
+The supply current is set by the bias and moves by only 4 nA over the
+supply range. It depends on the state of the output stage, and OUT high
+draws about 60 nA less than OUT low (210 against 270 nA at tt).
+
+.. image:: plots/supply_current.png
+   :width: 90%
+
+.. image:: plots/powerdown_current.png
+   :width: 70%
+
+About half of the simulated power-down current is ngspice's gmin. A copy of
+the ff_hot deck at 70 C with gmin = 1e-15 read 0.095 nA against 0.197 nA.
+
+The 200-sample mismatch run at tt gives a centre sigma of 2.63 mV (known to
+about 5 %) and a width sigma of 3.73 mV.
+
+.. image:: plots/offset_histogram.png
+   :width: 90%
+
+Power-down and wake-up timing
+-----------------------------
+
+The waveform below is one run of ``benches/pd_wake.sp`` at tt, made by
+``make records`` (``doc/records/pd_wake_timing.csv``), on the extracted
+dt_core. PD is high while the supply ramps and is released at 100 us with
+INP 72 mV below INM (50 mV below V_L). READY rises 4.1 us later, and the supply current
+settles to its enabled value within 18.6 us. OUT stays low until INP is
+stepped above the window 50 us after the release, and rises 1.7 us after the
+step. When PD is asserted again at 200 us, OUT falls in 4.6 ns and the
+supply current is under 10 nA within 3.7 us and under 1 nA within 18.6 us.
+
+.. image:: plots/pd_wake_waveform.png
+   :width: 90%
+
+The wake-up time is the earliest time after PD release at which a crossing
+(INP from V_L - 50 mV to V_H + 20 mV) is detected correctly, that is, OUT
+rises within 5 us of the crossing and has stayed below 10 % of VDD before it.
+The wakeup bench finds it by bisection over the crossing time, to within
+0.2 us. It is 9.2 us at tt, 13.9 us at ss_cold and 6.3 us at ff_hot, and
+barely moves with INM (``doc/characterisation/wakeup.csv``). The project's
+rows hold it under 50 us and the power-down entry time under 1 us at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Host action
+   * - power-up
+     - hold PD high, or ignore OUT until bias start-up (22.4 us at worst) has passed
+   * - PD released
+     - OUT is low and stays low. Ignore OUT until the wake-up time (13.9 us at worst) has passed
+   * - enabled
+     - OUT follows INP with hysteresis
+   * - PD asserted
+     - OUT is low within 10 ns, and the current is below 1 nA within about 20 us
+
+Duty cycling
+~~~~~~~~~~~~
+
+A 10 ms record of 1 ms frames, enabled for 200 us in each, was run on the
+model at its tt fit (``make records``, ``doc/records/pd_cycling.csv``). The
+mean supply current over the sequence is 50.0 nA, and OUT gave the 12 edges
+that the input asked for, with the right sense in every frame. The model
+has no bias start-up, so the record shows the charge per frame and the
+logic of PD, not the wake-up time.
+
+.. image:: plots/records_cycling.png
+   :width: 90%
+
+Noise on INP
+~~~~~~~~~~~~
+
+A slow ramp of INP across the window (100 mV in 10 ms, up and down) with
+seeded noise was run on the model at its tt fit (``doc/records/chatter.csv``).
+With noise of 3, 7 and 10 mV rms (samples every 10 us, 22 to 73 mV peak to
+peak) OUT gave exactly one edge per crossing. At 15 mV rms (109 mV peak to
+peak) it gave 9 edges on the way up and 7 on the way down. The onset depends
+on the noise bandwidth as well as its level, and the model's response to
+noise was not compared with the transistors.
+
+.. image:: plots/records_chatter.png
+   :width: 90%
+
+Layout
+------
+
+dt_core (tail mirror, input pair, hysteresis cell, output stage, PD and wake
+hold) is drawn by ``layout/dt_core.tcl`` in Magic from the PDK's device
+generators and measures 69.13 x 20.10 um (1397.8 um^2). It is DRC clean and
+matches its schematic in LVS (``signoff run signoff/dt_core.toml``). dt_bias
+is not drawn yet and is simulated from its schematic, so the macro has no
+complete layout.
+
+.. image:: plots/dt_core_layout.png
+   :width: 100%
+
+The cell row at the top holds the hysteresis cell's twelve 3/0.5 um pfet
+units with M01 and MA, interdigitated about the row's centre, with the wake
+clamp at A's end and a dummy clamp at B's end. The input pair below it is a
+common-centroid array of eight 2/4 um lvt units in two rows with a dummy at
+each end. The inverters, switches and the 5 x 5 um hold capacitor sit in the
+strip at the right, away from A and B. Nodes A and B run on metal 3 as a
+mirrored pair and carry 19.7 and 19.4 fF of wiring.
+
+Application notes
+-----------------
+
+Threshold on INM
+~~~~~~~~~~~~~~~~
+
+INM sets the centre of the window. OUT rises when INP passes INM + V_H and
+falls when it passes INM + V_L, with V_H and V_L about +-22 mV at 27 C. INM
+is a gate and draws no DC current, so a resistive divider or a DAC of any
+impedance can drive it, but it should be decoupled, because any step on INM
+moves both thresholds at once. Every row was run at 0.7 and 1.1 V, and
+nothing outside that range was simulated. The upper end is set by the pair's
+headroom: at ss_cold, 1.62 V and INM = 1.1 V the INP device still has 155.8 mV
+of V_DS where the cell flips, against 94 mV (4 U_T) for saturation
+(``make nodecap``, extracted dt_core, in ``doc/node_capacitance.rst``).
+
+Source on INP
+~~~~~~~~~~~~~
+
+Every figure is taken through a 1 MOhm source. INP is a gate, but when the
+cell flips its drain swing couples back through the pair's gate-drain
+capacitance and kicks INP by up to 4 mV through the source resistance, for
+about a microsecond. The window is ten times wider than the kick, so a slow
+sensor node gives one clean edge per crossing. Sources above 1 MOhm were
+not simulated.
+
+VREF
+~~~~
+
+The bias current is VREF over the on-chip 10 MOhm res_xhigh_po resistor
+(40 nA at 0.4 V), and every current and delay scales with it. VREF is a
+gate input and was driven through 10 kOhm in every run. Only 0.4 V was
+simulated. In weak inversion the window is set by the cell's ratio and U_T
+rather than by the current, but a lower VREF also slows the comparator.
+
+PD sequencing
+~~~~~~~~~~~~~
+
+PD is a VDD-level logic input, active high. While it is asserted the bias
+and the tail are off, the cell is clamped to its low state and OUT is held
+low. After PD is released the cell stays clamped until the tail current
+flows (the hold follows the bias's READY), so the macro always wakes with
+OUT low, even with INP inside the window. A rising crossing applied after
+the wake-up time is detected, and the specification's case of a crossing
+50 us after release holds at every corner. OUT is only valid after the
+wake-up time, so the host should ignore it until then. The supply ramp is
+covered too: with PD low, OUT stays below 10 % of VDD while the supply comes
+up (ramp_glitch, 6.98 % at worst in CI).
+
+Behavioural model
+-----------------
+
+``model/duffel_trip_va.va`` is a Verilog-A model of the macro with the same
+pins, compiled for ngspice by OpenVAF (``make model``). Its hysteresis is one
+continuous bistable state, tau ds/dt = tanh(k s + (V_d - V_os) / V_s) - s with
+k = 2, and it uses no events. The model bench fits V_s, V_os and tau at each
+corner from the transistors' own hyst and delay benches and takes the three
+supply currents from iq and pd, so the model reads the same window and
+delay as the transistors on the same decks. To use it, load the OSDI file
+and include ``spice/duffel_trip_model.spice`` in place of
+``spice/duffel_trip.spice``::
+
+    .control
+    pre_osdi /path/to/duffel-trip/build/model/duffel_trip_va.osdi
+    .endc
+    .include /path/to/duffel-trip/spice/duffel_trip_model.spice
+    xdut vdd vss inp inm vref pd out duffel_trip
+
+The wrapper's defaults are the fit at tt. Another corner's fit is set by
+``.param`` lines after the include (``doc/model.rst`` lists them). The model
+has no bias start-up, wake hold, noise or mismatch, and its window does not
+follow VDD or INM.
+
+The fit of every corner, from the model bench of the CI run (INM = 0.9 V,
+transistors on the extracted dt_core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V_s (mV)
+     - tau (us)
+     - Model width (mV)
+     - Width error at 0.7 and 1.1 V
+   * - tt
+     - 41.69
+     - 0.812
+     - 45.09
+     - 0.90 %
+   * - ss_cold
+     - 38.44
+     - 1.022
+     - 41.71
+     - 1.26 %
+   * - ff_hot
+     - 46.76
+     - 0.604
+     - 50.39
+     - 0.93 %
+
+The specification's row model_hysteresis holds the width error under 10 %,
+and the project's row model_width holds the fitted width to 30 to 80 mV, so
+that a change of the cell's ratio shows in the model too.
+
+Known limits
+------------
+
+* ngspice drops the temperature coefficient of res_xhigh_po. In silicon the
+  bias resistor will be about 6 % higher at 0 C and 11 % lower at 70 C than
+  simulated, so the currents will be about 6 % lower at 0 C and 12 % higher
+  at 70 C than the tables show, and the delays will move the other way. The
+  window is set by U_T and the cell's ratio and does not follow R to first
+  order.
+* dt_bias is not drawn, and every figure simulates it from its schematic.
+  Its wiring will add capacitance to the loop's nodes, whose phase margin
+  (76.8 deg at worst) leaves room for it.
+* The offset figures come from the PDK's mismatch models in a fixed-seed
+  run. No trim exists.
+* There is no protection on INP or INM. Both are thin-oxide gates and must
+  stay within VSS and VDD.

@@ -41,7 +41,8 @@ drawn by the Magic script `layout/dt_core.tcl` from the PDK's device
 generators (69.13 x 20.10 um), and every row below simulates Magic's
 extraction of it. dt_bias is not drawn and is simulated from its schematic.
 The Verilog-A model `model/duffel_trip_va.va`, fitted to the transistors at
-every corner by the model bench, is described in `doc/model.rst`.
+every corner by the model bench, is described in `doc/model.rst`. The
+datasheet for integrators is `doc/datasheet.rst`.
 
 ![dt_core layout](doc/plots/dt_core_layout.png)
 
@@ -81,7 +82,10 @@ and C). Where a row runs at vth = 0.7 and 1.1 V, the worst of both is shown.
 | function_typical, function | 1 | 1 | every corner | extracted dt_core |
 | wake_in_window (own row) | at most 10 % of VDD | 0.06 % | ss_cold, vth 1.1 V | extracted dt_core |
 | ramp_glitch (own row) | at most 10 % of VDD | 6.98 % | ss_cold | extracted dt_core |
-| model_hysteresis | at most 10 % | not built | | model |
+| wake_time (own row) | at most 50 us | 13.87 us | ss_cold | extracted dt_core |
+| pd_entry_time (own row) | at most 1 us | 0.010 us | ss_cold | extracted dt_core |
+| model_hysteresis | at most 10 % | 1.26 % | ss_cold | model against extracted dt_core |
+| model_width (own row) | 30 to 80 mV | 41.71 mV | ss_cold | model |
 
 The offset row of the specification is set on the schematic. Here it runs on
 the extracted core, whose devices carry the same mismatch.
@@ -129,6 +133,9 @@ make layout     # build/layout/dt_core.gds from layout/dt_core.tcl
 make layout-plot  # doc/plots/dt_core_layout.png from the GDS
 make crossings  # shortest block benches at the crossing corners, into doc/crossings.rst
 make nodecap    # A and B capacitance of the drawn core, into doc/node_capacitance.rst
+make characterise  # sweeps and the model's records, into doc/characterisation/, doc/records/ and doc/plots/
+make plots      # the characterisation plots again, from the CSV files alone
+make records    # the model's long records and the PD and wake waveform alone
 ```
 
 `make check` is the test command that CI runs (`.ci/run`). It runs
@@ -136,7 +143,8 @@ make nodecap    # A and B capacitance of the drawn core, into doc/node_capacitan
 specification, dt_core extracted) and on `signoff/dt_core.toml` (drc, lvs,
 pex and core_hysteresis of the drawn core). The rebuilt check of the first
 compares each committed schematic with what its generator types out. `make
-crossings` and `make nodecap` are outside CI. The Python packages come from
+crossings`, `make nodecap` and `make characterise` are outside CI, and
+their results are committed with the command that made them. The Python packages come from
 `requirements.txt` into `.venv`, which the targets create when it is missing.
 
 ## Tools
@@ -145,6 +153,7 @@ crossings` and `make nodecap` are outside CI. The Python packages come from
 |---|---|
 | signoff | the project's sign-off: runs every bench at every corner, DRC, LVS and extraction, and judges each row |
 | ngspice 45 | all benches |
+| OpenVAF | compiles the Verilog-A model for ngspice (OSDI) |
 | xschem 3.4.7 | netlists of the leaf cells |
 | Magic 8.3 | the layout script, and extraction inside signoff |
 | netgen, KLayout | LVS and DRC inside signoff, KLayout's Python module for the layout plot |
@@ -156,7 +165,10 @@ crossings` and `make nodecap` are outside CI. The Python packages come from
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, which `make check` prints. At present
 `signoff/dt_core.toml` ends PASS and `signoff/duffel_trip.toml` ends OPEN.
-Its open items are model_hysteresis (the model is not built) and the planted
-fault clamp_released_by_ready, which the resized core no longer exposes,
-because node B falls far enough during PD that the cell wakes low even when
-the clamp opens with READY (design notes, wake and power-down).
+Its one open item is the planted fault clamp_released_by_ready, which the
+resized core no longer exposes. During PD the clamp holds A 0.33 to 0.55 V
+above B, and inside the window both states are stable, so the cell wakes low
+however early the clamp opens. Three attempts to expose it are recorded in
+the design notes (wake and power-down). `signoff run --release` was run on
+both configurations once. `signoff/dt_core.toml` passed it, and
+`signoff/duffel_trip.toml` failed it on this fault alone.
