@@ -330,8 +330,8 @@ at 0.1 mV/us is about 1 mV wider, because the cell lags behind the sweep.
    :width: 70%
 
 Over the threshold range the width falls by 0.8 mV, from 45.5 mV at
-INM = 0.7 V to 44.7 mV at 1.1 V, because the pair's V_DS at the flip point
-shrinks.
+INM = 0.7 V to 44.7 mV at 1.1 V, while the pair's V_DS at the flip point
+shrinks from 714 to 373 mV (``doc/node_capacitance.rst``).
 
 .. image:: plots/hysteresis_threshold.png
    :width: 70%
