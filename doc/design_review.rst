@@ -91,7 +91,8 @@ First review
      - No change needed.
      - ``.ci/run`` on a clean clone took 1 min 22 s for the first cut and
        2 min 36 s (about 13 CPU minutes) with the drawn core, its analog
-       configuration and four faults
+       configuration and four faults, and 4 min 40 s (about 20 CPU minutes)
+       with the model bench, the wakeup bench and five faults
 
 Second review
 -------------
