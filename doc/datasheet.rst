@@ -395,11 +395,11 @@ corner.
    * - power-up
      - hold PD high, or ignore OUT until bias start-up (22.4 us at worst) has passed
    * - PD released
-     - OUT is low and stays low. Ignore OUT until the wake-up time (13.9 us at worst) has passed
+     - OUT is low, and stays low unless INP is above the window. Ignore OUT until the wake-up time (13.9 us at worst) has passed
    * - enabled
      - OUT follows INP with hysteresis
    * - PD asserted
-     - OUT is low within 10 ns, and the current is below 1 nA within about 20 us
+     - OUT is low within 10 ns, and the current is below 1 nA within 18.6 us (tt)
 
 Duty cycling
 ~~~~~~~~~~~~
@@ -489,9 +489,9 @@ PD sequencing
 
 PD is a VDD-level logic input, active high. While it is asserted the bias
 and the tail are off, the cell is clamped to its low state and OUT is held
-low. After PD is released the cell stays clamped until the tail current
-flows (the hold follows the bias's READY), so the macro always wakes with
-OUT low, even with INP inside the window. A rising crossing applied after
+low. After PD is released the cell stays clamped until the bias reports
+READY and a copy of the tail current has discharged the hold node, so the
+macro always wakes with OUT low, even with INP inside the window. A rising crossing applied after
 the wake-up time is detected, and the specification's case of a crossing
 50 us after release holds at every corner. OUT is only valid after the
 wake-up time, so the host should ignore it until then. The supply ramp is
