@@ -563,8 +563,9 @@ Known limits
   window is set by U_T and the cell's ratio and does not follow R to first
   order.
 * dt_bias is not drawn, and every figure simulates it from its schematic.
-  Its wiring will add capacitance to the loop's nodes, whose phase margin
-  (76.8 deg at worst) leaves room for it.
+  Its wiring will add capacitance to the loop's nodes, so the phase margin
+  (76.8 deg at worst on the schematic) and the bias start-up must be run
+  again on its extraction once it is drawn.
 * The offset figures come from the PDK's mismatch models in a fixed-seed
   run. No trim exists.
 * There is no protection on INP or INM. Both are thin-oxide gates and must
