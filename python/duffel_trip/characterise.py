@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .crossings import load_config
+from .measure import NUMBER
 
 # figures kept from each bench, in column order
 FIGURES = {
@@ -34,7 +35,6 @@ NOT_MEASURED = {
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PAIR = re.compile(rf"(\w+)=({NUMBER}(?:\.\.{NUMBER})?(?:\(sigma {NUMBER}\))?)(?:, |$)")
 LOG_FIGURE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
 

@@ -7,6 +7,9 @@ from typing import NamedTuple
 
 import numpy as np
 
+# a number as ngspice prints it, without a unit suffix
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
 
 class MeasureError(ValueError):
     """A measurement that the waveform does not support."""

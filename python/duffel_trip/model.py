@@ -16,6 +16,8 @@ from typing import Callable, Iterable
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
+from .measure import NUMBER
+
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 TRANSISTORS = ROOT / "spice" / "duffel_trip.spice"
@@ -48,7 +50,7 @@ UNSWITCHED_DELAY_US = 1000
 
 LOG_ERRORS = re.compile(r"^\s*error\b|simulation\(s\) aborted|simulation interrupted|timestep too small",
                         re.IGNORECASE | re.MULTILINE)
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+WHOLE_NUMBER = re.compile(rf"^{NUMBER}$")
 
 SPICEINIT = """\
 * settings of every deck that the model bench runs
@@ -154,7 +156,7 @@ def figures(text: str, names: Iterable[str]) -> dict[str, float]:
             raise ModelError(f"{name} is not printed")
         for value in values:
             value = value.strip()
-            if not NUMBER.match(value) or not math.isfinite(float(value)):
+            if not WHOLE_NUMBER.match(value) or not math.isfinite(float(value)):
                 raise ModelError(f"{name} is printed as '{value}'")
         found[name] = float(values[-1].strip())
     return found

@@ -9,12 +9,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .measure import NUMBER
+
 FREQUENCY = 100e6
 CORNERS = ("tt", "ss_cold", "ff_hot")
 THRESHOLDS = (0.7, 1.1)
 STATES = (("OUT high", 0.1), ("OUT low", -0.1))
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class MeasureError(Exception):
