@@ -1,7 +1,5 @@
 duffel-trip biasstart: bias start-up from a supply ramp and from PD release
 
-.include spice/duffel_trip.spice
-
 .param vdd=1.8 vth=0.9 vref=0.4
 .param below={vth-0.1}
 
@@ -22,28 +20,34 @@ vinp inp_src 0 {below}
 rinp inp_src inp 1meg
 vpd pd 0 pwl(0 {pd_start} 10u {pd_start} 10.01u 0)
 
-xdut vdd vss inp inm vref pd out duffel_trip
+* The leaves are wired here as in spice/duffel_trip.spice, with IBIAS read
+* through a 0 V source, because the extraction renumbers the mirror devices.
+xbias vdd vss vref pd ibias_bias ready dt_bias
+vibias ibias_bias ibias_core 0
+xcore vdd vss inp inm pd ready ibias_core out dt_core
 xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
+
+* start-up leg current, read through a copy of the stack's last device held
+* at the voltages of its two nodes
+eleg_source leg_source 0 xbias.leg6 0 1
+eleg_drain leg_drain 0 xbias.leg7 0 1
+vleg leg_source leg_copy 0
+xleg_copy leg_drain vss leg_copy vdd sky130_fd_pr__pfet_01v8 l=20 w=0.55 nf=1
++ ad=0.1595 as=0.1595 pd=1.68 ps=1.68 nrd=0.527 nrs=0.527 mult=1
+
+* Gear integration, because the trapezoidal rule leaves the copy's charge
+* ringing by tens of nA once the stack floats.
+.option method=gear
 
 .control
 set num_threads=1
-save v(vdd) v(pd) v(vref) v(out) v(xdut.xbias.vr)
-+ @m.xdut.xbias.xmleg_switch.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xmibias1.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xmibias2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xmibias3.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xmibias4.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xmibias5.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) v(pd) v(vref) v(out) v(xbias.vr) i(vibias) i(vleg)
 
 * supply ramp
 tran 0.1u 150u
-let vr = v(xdut.xbias.vr)
-let ibias = @m.xdut.xbias.xmibias1.msky130_fd_pr__pfet_01v8[id]
-let ibias = ibias + @m.xdut.xbias.xmibias2.msky130_fd_pr__pfet_01v8[id]
-let ibias = ibias + @m.xdut.xbias.xmibias3.msky130_fd_pr__pfet_01v8[id]
-let ibias = ibias + @m.xdut.xbias.xmibias4.msky130_fd_pr__pfet_01v8[id]
-let ibias = ibias + @m.xdut.xbias.xmibias5.msky130_fd_pr__pfet_01v8[id]
-let ileg = @m.xdut.xbias.xmleg_switch.msky130_fd_pr__pfet_01v8[id]
+let vr = v(xbias.vr)
+let ibias = i(vibias)
+let ileg = i(vleg)
 let vdd = v(vdd)
 let pd = v(pd)
 let vref = v(vref)
@@ -61,21 +65,11 @@ echo "ramp_ibias_na = $&ramp_ibias_na"
 * PD release
 alterparam release=1
 reset
-save v(vdd) v(pd) v(vref) v(out) v(xdut.xbias.vr)
-+ @m.xdut.xbias.xmleg_switch.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xmibias1.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xmibias2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xmibias3.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xmibias4.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xmibias5.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) v(pd) v(vref) v(out) v(xbias.vr) i(vibias) i(vleg)
 tran 0.1u 160u
-let vr = v(xdut.xbias.vr)
-let ibias = @m.xdut.xbias.xmibias1.msky130_fd_pr__pfet_01v8[id]
-let ibias = ibias + @m.xdut.xbias.xmibias2.msky130_fd_pr__pfet_01v8[id]
-let ibias = ibias + @m.xdut.xbias.xmibias3.msky130_fd_pr__pfet_01v8[id]
-let ibias = ibias + @m.xdut.xbias.xmibias4.msky130_fd_pr__pfet_01v8[id]
-let ibias = ibias + @m.xdut.xbias.xmibias5.msky130_fd_pr__pfet_01v8[id]
-let ileg = @m.xdut.xbias.xmleg_switch.msky130_fd_pr__pfet_01v8[id]
+let vr = v(xbias.vr)
+let ibias = i(vibias)
+let ileg = i(vleg)
 let vdd = v(vdd)
 let pd = v(pd)
 let vref = v(vref)

@@ -20,15 +20,27 @@ vpd pd 0 0
 xdut vdd vss inp inm vref pd out duffel_trip
 xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
 
+* start-up leg current, read through a copy of the stack's last device held
+* at the voltages of its two nodes, because the extraction renumbers devices
+eleg_source leg_source 0 xdut.xbias.leg6 0 1
+eleg_drain leg_drain 0 xdut.xbias.leg7 0 1
+vleg leg_source leg_copy 0
+xleg_copy leg_drain vss leg_copy vdd sky130_fd_pr__pfet_01v8 l=20 w=0.55 nf=1
++ ad=0.1595 as=0.1595 pd=1.68 ps=1.68 nrd=0.527 nrs=0.527 mult=1
+
+* Gear integration, because the trapezoidal rule leaves the copy's charge
+* ringing by tens of nA once the stack floats.
+.option method=gear
+
 .control
 set num_threads=1
-save v(vref) v(xdut.xbias.vr) v(xdut.xbias.g) @m.xdut.xbias.xmleg_switch.msky130_fd_pr__pfet_01v8[id]
+save v(vref) v(xdut.xbias.vr) v(xdut.xbias.g) i(vleg)
 
 * operating point reached from a supply ramp
 tran 0.1u 60u
 meas tran vr_ramp avg v(xdut.xbias.vr) from=55u to=60u
 meas tran vref_ramp avg v(vref) from=55u to=60u
-meas tran leg_ramp avg @m.xdut.xbias.xmleg_switch.msky130_fd_pr__pfet_01v8[id] from=55u to=60u
+meas tran leg_ramp avg i(vleg) from=55u to=60u
 let vr_error_pct = (vr_ramp - vref_ramp)/vref_ramp*100
 let leg_na = abs(leg_ramp)*1e9
 echo "vr_error_pct = $&vr_error_pct"
@@ -49,7 +61,7 @@ set ramp_ok = $&ramp_ok
 op
 let vr_op = v(xdut.xbias.vr)
 let vref_op = v(vref)
-let leg_op = abs(@m.xdut.xbias.xmleg_switch.msky130_fd_pr__pfet_01v8[id])
+let leg_op = abs(i(vleg))
 let op_shift_mv = abs(vr_op - $vr_ramp)*1e3
 echo "op_shift_mv = $&op_shift_mv"
 let op_ok = $ramp_ok
