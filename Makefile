@@ -18,7 +18,7 @@ SIM_BENCHES := func hyst delay iq
 all: netlist
 
 # netlists
-netlist: $(CELLS:%=build/xschem/%.spice) $(CELLS:%=build/xschem/lvs/%.spice)
+netlist: $(CELLS:%=build/xschem/%.spice) $(CELLS:%=build/xschem/lvs/%.spice) build/lvs/duffel_trip.spice
 
 $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
@@ -34,6 +34,11 @@ build/xschem/lvs/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | $(XSCHEM_H
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' -o $(@D) -N $(@F) $<
 	grep -q '^\.subckt $*' $@
 
+# reference for the drawn macro's LVS: the top and both leaves
+build/lvs/duffel_trip.spice: spice/duffel_trip.spice $(CELLS:%=build/xschem/lvs/%.spice)
+	mkdir -p $(@D)
+	cat $^ > $@
+
 # schematics as their generators type them, for the rebuilt check
 schematics:
 	mkdir -p build/xschem/generated
@@ -41,26 +46,31 @@ schematics:
 	  python3 xschem/$${cell}_gen.py > build/xschem/generated/$$cell.sch || exit 1; \
 	done
 
-# dt_core layout
+# layout: the two leaf cells, then the macro that places them
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+LAYOUT_CELLS := dt_bias dt_core
 
-layout: build/layout/dt_core.gds
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/duffel_trip.gds
+
+# the macro's script reads both leaves and writes the LEF beside its GDS
+build/layout/duffel_trip.gds: $(LAYOUT_CELLS:%=build/layout/%.gds)
+build/layout/duffel_trip.lef: build/layout/duffel_trip.gds
 
 # Magic returns 0 even when the script stops on an error, so the GDS is removed
 # first and the log is searched.
-build/layout/dt_core.gds: layout/dt_core.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/dt_core.log 2>&1
-	@if [ ! -s $@ ] || grep -q '^Error' build/layout/dt_core.log; then \
-	  grep -v '^Diagnostic' build/layout/dt_core.log | tail -n 20; rm -f $@; exit 1; \
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@if [ ! -s $@ ] || grep -q '^Error' build/layout/$*.log; then \
+	  grep -v '^Diagnostic' build/layout/$*.log | tail -n 20; rm -f $@; exit 1; \
 	fi
-	@grep '^dt_core size' build/layout/dt_core.log
+	@grep '^$* size' build/layout/$*.log
 
-layout-plot: doc/plots/dt_core_layout.png
+layout-plot: $(LAYOUT_CELLS:%=doc/plots/%_layout.png) doc/plots/duffel_trip_layout.png
 
-doc/plots/dt_core_layout.png: build/layout/dt_core.gds layout/plot_layout.py
+doc/plots/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	mkdir -p $(@D)
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
@@ -75,7 +85,7 @@ $(OSDI): model/duffel_trip_va.va
 	openvaf $< -o $@
 
 # main benches at typical
-sim: netlist venv
+sim: netlist layout venv
 	mkdir -p build/sim
 	@for bench in $(SIM_BENCHES); do \
 	  echo "signoff sim $$bench --corner tt"; \
@@ -93,7 +103,7 @@ CROSSING_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_rc ff_hot_
 CROSSING_BENCHES := loop biasstart hyst delay cellstart
 CROSSING_SIM := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 -j 2
 
-crossings: netlist venv
+crossings: netlist layout venv
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do \

@@ -1,4 +1,4 @@
-"""Generator of doc/plots/dt_core_layout.png: $PYTHON_EXE layout/plot_layout.py build/layout/dt_core.gds doc/plots/dt_core_layout.png"""
+"""Generator of the layout plots in doc/plots: $PYTHON_EXE layout/plot_layout.py build/layout/CELL.gds doc/plots/CELL_layout.png"""
 import os
 import sys
 

@@ -25,9 +25,11 @@ spiceprefix=X"""
 
 # group title, column x, then rows of (name, symbol, nets, size, reason)
 # nets: MOS (drain, gate, source, body); capacitor (top, bottom)
-# cell unit: W/L 6 sets V_SG and so the pair's headroom, L 0.5 keeps A and B near 65 fF
-UNIT_P = (3, 0.5)
+# cell unit: L 0.68 holds the width's mismatch spread at ss_cold, and is kept short
+# for the delay goal and the pair's V_DS at the flip
+UNIT_P = (3, 0.68)
 UNIT_TAIL = (1, 8)
+UNIT_MIRROR = (1.12, 8)
 UNIT_PAIR = (2, 4)
 TAIL_UNITS = 5
 INV = (0.42, 0.5)
@@ -42,7 +44,7 @@ def group(title, x, y, rows):
 
 group("tail mirror", 0, 0, [
     ("MTD", NFET, ("IBIAS", "IBIAS", "VSS", "VSS"), UNIT_TAIL, "W/L 1/8: long diode for the 25 nA of IBIAS"),
-    *[(f"MT{i}", NFET, ("TAIL", "IBIAS", "VSS", "VSS"), UNIT_TAIL, "5 units of the diode: I0 = 125 nA") for i in range(1, TAIL_UNITS + 1)],
+    *[(f"MT{i}", NFET, ("TAIL", "IBIAS", "VSS", "VSS"), UNIT_MIRROR, "5 units of 1.12/8 on a 1/8 diode: I0 = 5.6 IBIAS") for i in range(1, TAIL_UNITS + 1)],
     ("MTOFF", NFET, ("IBIAS", "PD", "VSS", "VSS"), (0.42, 1), "PD: mirror gate to VSS, L 1 for low leakage"),
 ])
 group("input pair", 700, 0, [
