@@ -198,13 +198,17 @@ rise m1 m4 $pin_x(VSS) $ring_south
 foreach net $pin_order {
     set x $pin_x($net)
     if {$net ni {PD VREF}} {
-        set top [expr {$net eq "VSS" ? $ring_south : $channel}]
-        rect m4 [expr {$x - 0.2}] $edge [expr {$x + 0.2}] $top
+        rect m4 [expr {$x - 0.2}] $edge [expr {$x + 0.2}] $channel
     }
 }
+# Each label covers its pin's metal from the edge to the channel, which the
+# LEF then takes as the pin.
 foreach net $pin_order use {power ground signal signal signal signal signal} \
         class {inout inout input input input input output} {
-    port_label $net metal4 $pin_x($net) [expr {$edge + 0.2}]
+    set x $pin_x($net)
+    setbox [expr {$x - 0.2}] $edge [expr {$x + 0.2}] $channel
+    label $net c metal4
+    port make
     port use $use
     port class $class
 }

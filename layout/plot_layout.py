@@ -42,8 +42,10 @@ def main(gds, png):
 
     cell = view.cellview(0).cell
     box = cell.dbbox()
-    width = 1200
-    height = max(200, int(width * box.height() / box.width()))
+    longest = 1000
+    scale = longest / max(box.width(), box.height())
+    width = max(200, int(box.width() * scale))
+    height = max(200, int(box.height() * scale))
     view.save_image(png, width, height)
 
 
