@@ -140,7 +140,8 @@ SWEEP_powerdown_temperature := pd --corner tt,ff_hot --at vdd=1.98 --at temp=$(T
 SWEEP_wakeup := wakeup --corner tt,ss_cold,ff_hot --at vth=0.7,0.9,1.1
 SWEEP_offset_30 := hyst --corner tt --samples 30
 SWEEP_offset_200 := hyst --corner tt --samples 200
-sweep_command = signoff sim $(CONFIG) $(SWEEP_$(1)) -j 2 --out build/characterise/$(1)
+SWEEP_JOBS ?= 2
+sweep_command = signoff sim $(CONFIG) $(SWEEP_$(1)) -j $(SWEEP_JOBS) --out build/characterise/$(1)
 
 # A failed point is kept in its table as a failed row, so every sweep runs
 # and the target fails at the end.

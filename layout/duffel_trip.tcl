@@ -58,7 +58,7 @@ gds read $core_gds
 gds read $bias_gds
 set core [cell_bounds dt_core]
 set bias [cell_bounds dt_bias]
-foreach net {INP INM PD READY IBIAS OUT} {
+foreach net {VSS INP INM PD READY IBIAS OUT} {
     set core_pin($net) [label_at dt_core $net]
 }
 foreach net {VDD VSS VREF PD READY IBIAS} {
@@ -80,7 +80,6 @@ proc from_bias {point} {
 foreach net [array names bias_pin] {
     set upper($net) [from_bias $bias_pin($net)]
 }
-set bias_south [expr {$bias_bottom + $bias_y}]
 set bias_north [expr {$bias_top + $bias_y}]
 set bias_east [expr {$bias_right + $bias_x}]
 set level_low [expr {$core_top + 0.9}]
@@ -116,18 +115,12 @@ getcell dt_core child 0 0 parent [lindex $shift 0]um [lindex $shift 1]um
 lassign [from_bias {0 0}] x y
 getcell dt_bias child 0 0 parent [expr {$x + [lindex $shift 0]}]um [expr {$y + [lindex $shift 1]}]um
 
-# VSS ring, tied to both leaves
-set h 0.085
-foreach {x1 y1 x2 y2} [list \
-        $ring_west $ring_south $ring_east $ring_south \
-        $ring_west $ring_north $ring_east $ring_north \
-        $ring_west $ring_south $ring_west $ring_north \
-        $ring_east $ring_south $ring_east $ring_north] {
-    tap_line p [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
-    rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-}
-hroute m1 $ring_west [expr {$core_left + 0.6}] -12.0 0.3
-hroute m1 [expr {$core_right - 0.9}] $ring_east -4.6 0.23
+# VSS ring, tied to dt_core's pair ring on the west, to its strip rail on the
+# east and to dt_bias in the channel
+tap_ring p $ring_west $ring_south $ring_east $ring_north
+set pair_ring_y -12.0
+hroute m1 $ring_west [expr {$core_left + 0.6}] $pair_ring_y 0.3
+hroute m1 [expr {$core_right - 0.9}] $ring_east [lindex $core_pin(VSS) 1] 0.23
 lassign $upper(VSS) x y
 hroute m1 $ring_west $x $level_vss 0.3
 vroute m1 $x $level_vss $y 0.3

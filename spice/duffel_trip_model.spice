@@ -5,10 +5,10 @@
 * file would be resolved against the top deck's folder, not against this one.
 
 * The defaults are the fit at tt by the model bench (signoff sim
-* signoff/duffel_trip.toml model --corner tt), on the extracted dt_core and
-* the dt_bias schematic. A later .param line of the deck overrides them.
-.param duffel_trip_v_s=41.69m duffel_trip_v_os=-0.031m duffel_trip_tau=0.812u
-.param duffel_trip_idd_low=270.4n duffel_trip_idd_high=210.0n duffel_trip_idd_pd=0.151n
+* signoff/duffel_trip.toml model --corner tt), on the extracted dt_bias and
+* dt_core. A later .param line of the deck overrides them.
+.param duffel_trip_v_s=43.04m duffel_trip_v_os=-0.041m duffel_trip_tau=0.820u
+.param duffel_trip_idd_low=298.2n duffel_trip_idd_high=230.3n duffel_trip_idd_pd=0.152n
 
 .model duffel_trip_fit duffel_trip_va
 + v_s={duffel_trip_v_s} v_os={duffel_trip_v_os} tau={duffel_trip_tau}
