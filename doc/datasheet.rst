@@ -4,7 +4,7 @@ duffel-trip nanopower comparator
 duffel-trip is a continuous-time threshold comparator macro for SKY130. It
 watches a slow sensor node on INP and raises OUT when the node rises above a
 threshold set on INM, with about 45 mV of built-in hysteresis, and draws
-about 270 nA from 1.8 V. PD powers it down to well under a nanoampere with
+about 300 nA from 1.8 V. PD powers it down to well under a nanoampere with
 OUT held low, and the comparator always wakes in its low state.
 
 The window comes straight from the four-transistor hysteresis cell
@@ -18,9 +18,9 @@ from a 0.4 V reference on VREF.
 Features
 --------
 
-* 270 nA at 1.8 V and 27 C, 323 nA at worst over the corners
-* hysteresis 41 to 51 mV over process, supply and temperature, centred on
-  INM with a 2.6 mV offset sigma
+* 298 nA at 1.8 V and 27 C, 351 nA at worst over the corners
+* hysteresis 42 to 53 mV over process, supply and temperature, centred on
+  INM with a 2.1 mV offset sigma
 * about 2 us from a 20 mV overdrive
 * 1 MOhm source impedance on INP, threshold 0.7 to 1.1 V on INM
 * power-down below 1 nA, OUT held low, defined wake-up state
@@ -106,8 +106,8 @@ Electrical characteristics
 Min and max are taken over the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), and over INM = 0.7
 and 1.1 V where a row runs at both. Typical is tt. Every figure simulates
-the extracted layout of dt_core with dt_bias and the load inverter from
-their schematics. The Run column names where each figure comes from:
+the extracted layouts of dt_bias and dt_core with the load inverter from its
+netlist. The Run column names where each figure comes from:
 
 * CI is ``make check``, which runs ``signoff run signoff/duffel_trip.toml``
   (the rows of the specification and the project's own rows);
@@ -129,119 +129,133 @@ their schematics. The Run column names where each figure comes from:
      - Run
    * - Hysteresis width V_H - V_L
      - static thresholds
-     - 41.19
-     - 45.08
-     - 50.86
+     - 42.34
+     - 46.53
+     - 52.63
      - mV
      - CI (typ: hyst_threshold.csv, 0.9 V)
    * - Width at tt
      - 0 to 70 C
-     - 42.03
+     - 43.44
      -
-     - 50.12
+     - 51.74
      - mV
      - hyst_temperature.csv
+   * - Width, mismatch, mean - 3 sigma
+     - 30 samples, INM 1.1 V (width_spread row)
+     - 33.23
+     - 36.83
+     - 41.78
+     - mV
+     - CI
+   * - Width, mismatch, mean + 3 sigma
+     - 30 samples, INM 1.1 V (width_spread row)
+     - 51.93
+     - 55.89
+     - 62.12
+     - mV
+     - CI
    * - Width, mismatch
      - tt, 200 samples
-     - 34.56
-     - 45.26
+     - 38.91
+     - 46.58
      -
      - mV
      - offset_200.csv
    * - Width sigma, mismatch
      - tt, 200 samples
      -
-     - 3.73
+     - 3.27
      -
      - mV
      - offset_200.csv
    * - Upper threshold V_H
      - INP - INM
-     - 20.52
-     - 22.51
-     - 25.39
+     - 21.10
+     - 23.22
+     - 26.27
      - mV
      - hyst_threshold.csv, README table
    * - Lower threshold V_L
      - INP - INM
-     - -25.5
-     - -22.57
-     - -20.7
+     - -26.37
+     - -23.30
+     - -21.24
      - mV
      - hyst_threshold.csv, README table
    * - Centre of the window, systematic
      - (V_H + V_L) / 2
-     - -0.08
-     - -0.03
-     - -0.03
+     - -0.07
+     - -0.04
+     - -0.04
      - mV
      - CI
    * - Centre offset sigma
      - tt, 200 samples
      -
-     - 2.63
+     - 2.07
      -
      - mV
      - offset_200.csv
    * - Centre offset sigma
      - tt, 30 samples (offset row, at most 8 mV)
      -
-     - 2.58
+     - 1.94
      -
      - mV
      - CI
    * - Delay, rising
      - V_L - 20 mV to V_H + 20 mV
-     - 1.54
-     - 1.84
-     - 2.19
+     - 1.64
+     - 1.94
+     - 2.24
      - us
      - CI
    * - Delay, falling
      - V_H + 20 mV to V_L - 20 mV
-     - 1.59
-     - 1.93
-     - 2.28
+     - 1.69
+     - 1.99
+     - 2.29
      - us
      - CI
    * - Delay, rising
      - 5 mV past the static V_H, INM 0.9 V
-     - 3.39
-     - 4.04
-     - 4.69
+     - 3.69
+     - 4.34
+     - 4.94
      - us
      - delay_overdrive.csv
    * - Delay, rising
      - 100 mV past the static V_H, INM 0.9 V
-     - 0.79
-     - 0.94
-     - 1.09
+     - 0.84
+     - 0.97
+     - 1.12
      - us
      - delay_overdrive.csv
    * - Supply current, OUT low
      - enabled
-     - 231.6
-     - 270.4
-     - 322.6
+     - 259.1
+     - 298.2
+     - 350.9
      - nA
      - CI (typ, supply_current row) and model bench
    * - Supply current, OUT high
      - enabled
-     - 181.1
-     - 210.0
-     - 249.0
+     - 200.4
+     - 230.3
+     - 271.0
      - nA
      - model bench
    * - Supply current, OUT low, tt
      - 1.62 to 1.98 V
-     - 268.4
+     - 296.6
      -
-     - 272.5
+     - 299.7
      - nA
      - supply_voltage.csv
    * - Power-down current
      - PD high, VREF, INP and INM applied
-     - 0.13
+     - 0.14
      - 0.15
      - 0.20
      - nA
@@ -255,23 +269,23 @@ their schematics. The Run column names where each figure comes from:
      - powerdown_temperature.csv
    * - Wake-up time
      - PD release to the earliest crossing that OUT detects
-     - 6.25
-     - 9.18
-     - 13.87
+     - 5.66
+     - 8.20
+     - 13.28
      - us
      - CI (wake_time row) and wakeup.csv
    * - Power-down entry time
      - PD asserted to OUT below 10 % of VDD
-     - 3.0
-     - 5.0
-     - 10.0
+     - 4.0
+     - 6.8
+     - 12.3
      - ns
      - CI (pd_entry_time row)
    * - Bias start-up
      - supply ramp or PD release, until the bias has settled
-     - 14.9
-     -
-     - 22.4
+     - 16.2
+     - 19.5
+     - 24.4
      - us
      - CI (bias_startup row)
    * - OUT during wake-up
@@ -283,31 +297,32 @@ their schematics. The Run column names where each figure comes from:
      - CI (wake_glitch row)
    * - OUT during a supply ramp
      - PD low, INP 100 mV below INM
-     - 2.56
-     -
-     - 6.98
+     - 2.52
+     - 4.73
+     - 6.91
      - % of VDD
      - CI (ramp_glitch row)
    * - Cell start-up from the symmetric state
      - +-0.5 mV input
-     - 1.30
-     -
+     - 1.35
+     - 1.75
      - 2.15
      - us
      - CI (cell_startup row)
    * - Bias loop phase margin
      - internal
-     - 76.8
-     -
-     - 78.8
+     - 75.99
+     - 77.06
+     - 78.01
      - deg
      - CI (loop_phase_margin row)
 
 The hysteresis rows hold the width to 30 to 80 mV at every corner without
-mismatch. With mismatch, the narrowest of 200 samples at tt was 34.6 mV. No
-mismatch run was made at ss_cold, where the mean width is 41.2 mV, so with
-the tt sigma of 3.7 mV a 3-sigma part there would sit near 30 mV. A design
-that needs a guaranteed width should allow for that.
+mismatch, and the project's row width_spread holds mean - 3 sigma and
+mean + 3 sigma of 30 samples at INM = 1.1 V inside the same limits at every
+corner. ss_cold is the tight end (33.23 mV in CI's draw, 32.68 mV in a
+100-sample run of the same build, see the design notes). With mismatch, the
+narrowest of 200 samples at tt was 38.9 mV.
 
 The currents do not include the temperature coefficient of the bias
 resistor, which ngspice drops (see Known limits).
@@ -317,21 +332,20 @@ Typical curves
 
 The plots are made by ``make plots`` (``python/duffel_trip/plots.py``) from
 the tables in ``doc/characterisation/`` alone, and each names the command of
-its run. All are simulated on the extracted dt_core with the dt_bias
-schematic.
+its run. All are simulated on the extracted dt_bias and dt_core.
 
-The width rises with temperature, from 42.0 mV at 0 C to 50.1 mV at 70 C,
+The width rises with temperature, from 43.4 mV at 0 C to 51.7 mV at 70 C,
 while the centre stays within 0.1 mV of INM. That is 19 % over the range,
-a little less than the 26 % of the PTAT line 2 n U_T ln 2 (n = 1.25, fitted
+a little less than the 26 % of the PTAT line 2 n U_T ln 2 (n = 1.29, fitted
 through the origin) that the plot shows beside it. The width read
 at 0.1 mV/us is about 1 mV wider, because the cell lags behind the sweep.
 
 .. image:: plots/hysteresis_temperature.png
    :width: 70%
 
-Over the threshold range the width falls by 0.8 mV, from 45.5 mV at
-INM = 0.7 V to 44.7 mV at 1.1 V, while the pair's V_DS at the flip point
-shrinks from 714 to 373 mV (``doc/node_capacitance.rst``).
+Over the threshold range the width falls by 0.9 mV, from 47.0 mV at
+INM = 0.7 V to 46.1 mV at 1.1 V, while the pair's V_DS at the flip point
+shrinks from 669 to 328 mV (``doc/node_capacitance.rst``).
 
 .. image:: plots/hysteresis_threshold.png
    :width: 70%
@@ -344,9 +358,9 @@ after the static threshold is passed.
 .. image:: plots/delay_overdrive.png
    :width: 70%
 
-The supply current is set by the bias and moves by only 4 nA over the
+The supply current is set by the bias and moves by only 3 nA over the
 supply range. It depends on the state of the output stage, and OUT high
-draws about 60 nA less than OUT low (210 against 270 nA at tt).
+draws about 68 nA less than OUT low (230 against 298 nA at tt).
 
 .. image:: plots/supply_current.png
    :width: 90%
@@ -355,10 +369,11 @@ draws about 60 nA less than OUT low (210 against 270 nA at tt).
    :width: 70%
 
 About half of the simulated power-down current is ngspice's gmin. A copy of
-the ff_hot deck at 70 C with gmin = 1e-15 read 0.095 nA against 0.197 nA.
+the ff_hot deck at 70 C with gmin = 1e-15, run once on the first drawn core
+with the dt_bias schematic, read 0.095 nA against 0.197 nA.
 
-The 200-sample mismatch run at tt gives a centre sigma of 2.63 mV (known to
-about 5 %) and a width sigma of 3.73 mV.
+The 200-sample mismatch run at tt gives a centre sigma of 2.07 mV (known to
+about 5 %) and a width sigma of 3.27 mV.
 
 .. image:: plots/offset_histogram.png
    :width: 90%
@@ -368,12 +383,13 @@ Power-down and wake-up timing
 
 The waveform below is one run of ``benches/pd_wake.sp`` at tt, made by
 ``make records`` (``doc/records/pd_wake_timing.csv``), on the extracted
-dt_core. PD is high while the supply ramps and is released at 100 us with
-INP 72 mV below INM (50 mV below V_L). READY rises 4.1 us later, and the supply current
-settles to its enabled value within 18.6 us. OUT stays low until INP is
-stepped above the window 50 us after the release, and rises 1.7 us after the
-step. When PD is asserted again at 200 us, OUT falls in 4.6 ns and the
-supply current is under 10 nA within 3.7 us and under 1 nA within 18.6 us.
+dt_bias and dt_core. PD is high while the supply ramps and is released at
+100 us with INP 72 mV below INM (about 49 mV below V_L). READY rises 5.6 us later,
+and the supply current settles to its enabled value within 17.7 us. OUT
+stays low until INP is stepped above the window 50 us after the release, and
+rises 1.8 us after the step. When PD is asserted again at 200 us, OUT falls
+in 6.4 ns and the supply current is under 10 nA within 3.8 us and under 1 nA
+within 19.1 us.
 
 .. image:: plots/pd_wake_waveform.png
    :width: 90%
@@ -382,8 +398,8 @@ The wake-up time is the earliest time after PD release at which a crossing
 (INP from V_L - 50 mV to V_H + 20 mV) is detected correctly, that is, OUT
 rises within 5 us of the crossing and has stayed below 10 % of VDD before it.
 The wakeup bench finds it by bisection over the crossing time, to within
-0.2 us. It is 9.2 us at tt, 13.9 us at ss_cold and 6.3 us at ff_hot, and
-barely moves with INM (``doc/characterisation/wakeup.csv``). The project's
+0.2 us. It is 8.2 us at tt, 13.1 to 13.3 us at ss_cold and 5.7 us at ff_hot,
+and barely moves with INM (``doc/characterisation/wakeup.csv``). The project's
 rows hold it under 50 us and the power-down entry time under 1 us at every
 corner.
 
@@ -393,20 +409,20 @@ corner.
    * - Event
      - Host action
    * - power-up
-     - hold PD high, or ignore OUT until bias start-up (22.4 us at worst) has passed
+     - hold PD high, or ignore OUT until bias start-up (24.4 us at worst) has passed
    * - PD released
-     - OUT is low, and stays low unless INP is above the window. Ignore OUT until the wake-up time (13.9 us at worst) has passed
+     - OUT is low, and stays low unless INP is above the window. Ignore OUT until the wake-up time (13.3 us at worst) has passed
    * - enabled
      - OUT follows INP with hysteresis
    * - PD asserted
-     - OUT is low within 10 ns, and the current is below 1 nA within 18.6 us (tt)
+     - OUT is low within 13 ns, and the current is below 1 nA within 19.1 us (tt)
 
 Duty cycling
 ~~~~~~~~~~~~
 
 A 10 ms record of 1 ms frames, enabled for 200 us in each, was run on the
 model at its tt fit (``make records``, ``doc/records/pd_cycling.csv``). The
-mean supply current over the sequence is 50.0 nA, and OUT gave the 12 edges
+mean supply current over the sequence is 55.1 nA, and OUT gave the 12 edges
 that the input asked for, with the right sense in every frame. The model
 has no bias start-up, so the record shows the charge per frame and the
 logic of PD, not the wake-up time.
@@ -421,7 +437,7 @@ A slow ramp of INP across the window (100 mV in 10 ms, up and down) with
 seeded noise was run on the model at its tt fit (``doc/records/chatter.csv``).
 With noise of 3, 7 and 10 mV rms (samples every 10 us, 22 to 73 mV peak to
 peak) OUT gave exactly one edge per crossing. At 15 mV rms (109 mV peak to
-peak) it gave 9 edges on the way up and 7 on the way down. The onset depends
+peak) it gave 9 edges on the way up and 5 on the way down. The onset depends
 on the noise bandwidth as well as its level, and the model's response to
 noise was not compared with the transistors.
 
@@ -431,23 +447,73 @@ noise was not compared with the transistors.
 Layout
 ------
 
-dt_core (tail mirror, input pair, hysteresis cell, output stage, PD and wake
-hold) is drawn by ``layout/dt_core.tcl`` in Magic from the PDK's device
-generators and measures 69.13 x 20.10 um (1397.8 um^2). It is DRC clean and
-matches its schematic in LVS (``signoff run signoff/dt_core.toml``). dt_bias
-is not drawn yet and is simulated from its schematic, so the macro has no
-complete layout.
+The macro is a hard block of 79.55 x 101.365 um (8099 um^2), drawn in Magic
+from the PDK's device generators by ``layout/duffel_trip.tcl``, which places
+the two drawn leaves and wires them. ``make layout`` writes
+``build/layout/duffel_trip.gds`` and ``build/layout/duffel_trip.lef`` (CLASS
+BLOCK, origin at the lower left corner). The macro is DRC clean, matches its
+schematic in LVS, and the LEF agrees with the layout (``signoff run
+signoff/duffel_trip_macro.toml``). Everything but the pins is an obstruction
+on every layer from li1 to metal 4, and metal 5 is free for routing over the
+macro.
 
-.. image:: plots/dt_core_layout.png
-   :width: 100%
+.. image:: plots/duffel_trip_layout.png
+   :width: 80%
 
-The cell row at the top holds the hysteresis cell's twelve 3/0.5 um pfet
-units with M01 and MA, interdigitated about the row's centre, with the wake
-clamp at A's end and a dummy clamp at B's end. The input pair below it is a
+Every pin is a 0.4 um wide strip of metal 4 that starts at the south edge
+(y = 0). x is the centre of the strip, from the macro's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 48
+
+   * - Pin
+     - x (um)
+     - Height (um)
+     - Use
+   * - VDD
+     - 2.205
+     - 1.70
+     - power
+   * - VSS
+     - 4.005
+     - 1.70
+     - ground, also the substrate tap ring round the macro
+   * - INP
+     - 7.685
+     - 1.70
+     - signal
+   * - INM
+     - 41.685
+     - 1.70
+     - signal
+   * - VREF
+     - 43.985
+     - 23.67
+     - signal, the pin's metal runs on up into the macro
+   * - PD
+     - 51.795
+     - 15.28
+     - signal, the pin's metal runs on up into the macro
+   * - OUT
+     - 56.195
+     - 1.70
+     - signal
+
+dt_bias fills the upper part. Its 10 MOhm resistor runs down the west side
+as twenty straight bodies with a dummy at each side, its mirror row and
+start-up stacks sit in the n-well to their right, and the OTA and its 0.12 pF
+compensation capacitor sit at the east edge. dt_core sits below. Its cell
+row holds the twelve 3/0.68 um pfet units of the hysteresis cell with M01
+and MA, interdigitated about the row's centre, with the wake clamp at A's
+end and a dummy clamp at B's end. The input pair under it is a
 common-centroid array of eight 2/4 um lvt units in two rows with a dummy at
-each end. The inverters, switches and the 5 x 5 um hold capacitor sit in the
+each end, and the inverters, switches and the hold capacitor sit in the
 strip at the right, away from A and B. Nodes A and B run on metal 3 as a
-mirrored pair and carry 19.7 and 19.4 fF of wiring.
+mirrored pair and carry 21.0 and 20.7 fF of wiring. The leaves are also
+signed off on their own (``signoff run signoff/dt_bias.toml`` and
+``signoff/dt_core.toml``), and every figure in this datasheet simulates
+their extractions.
 
 Application notes
 -----------------
@@ -456,12 +522,12 @@ Threshold on INM
 ~~~~~~~~~~~~~~~~
 
 INM sets the centre of the window. OUT rises when INP passes INM + V_H and
-falls when it passes INM + V_L, with V_H and V_L about +-22 mV at 27 C. INM
+falls when it passes INM + V_L, with V_H and V_L about +-23 mV at 27 C. INM
 is a gate and draws no DC current, so a resistive divider or a DAC of any
 impedance can drive it, but it should be decoupled, because any step on INM
 moves both thresholds at once. Every row was run at 0.7 and 1.1 V, and
 nothing outside that range was simulated. The upper end is set by the pair's
-headroom: at ss_cold, 1.62 V and INM = 1.1 V the INP device still has 155.8 mV
+headroom: at ss_cold, 1.62 V and INM = 1.1 V the INP device still has 117.5 mV
 of V_DS where the cell flips, against 94 mV (4 U_T) for saturation
 (``make nodecap``, extracted dt_core, in ``doc/node_capacitance.rst``).
 
@@ -496,7 +562,7 @@ the wake-up time is detected, and the specification's case of a crossing
 50 us after release holds at every corner. OUT is only valid after the
 wake-up time, so the host should ignore it until then. The supply ramp is
 covered too: with PD low, OUT stays below 10 % of VDD while the supply comes
-up (ramp_glitch, 6.98 % at worst in CI).
+up (ramp_glitch, 6.91 % at worst in CI).
 
 Behavioural model
 -----------------
@@ -523,7 +589,7 @@ has no bias start-up, wake hold, noise or mismatch, and its window does not
 follow VDD or INM.
 
 The fit of every corner, from the model bench of the CI run (INM = 0.9 V,
-transistors on the extracted dt_core):
+transistors on the extracted dt_bias and dt_core):
 
 .. list-table::
    :header-rows: 1
@@ -534,20 +600,20 @@ transistors on the extracted dt_core):
      - Model width (mV)
      - Width error at 0.7 and 1.1 V
    * - tt
-     - 41.69
-     - 0.812
-     - 45.09
-     - 0.90 %
-   * - ss_cold
-     - 38.44
-     - 1.022
-     - 41.71
-     - 1.26 %
-   * - ff_hot
-     - 46.76
-     - 0.604
-     - 50.39
+     - 43.04
+     - 0.820
+     - 46.54
      - 0.93 %
+   * - ss_cold
+     - 39.70
+     - 1.002
+     - 43.05
+     - 1.67 %
+   * - ff_hot
+     - 48.37
+     - 0.621
+     - 52.12
+     - 0.98 %
 
 The specification's row model_hysteresis holds the width error under 10 %,
 and the project's row model_width holds the fitted width to 30 to 80 mV, so
@@ -562,10 +628,9 @@ Known limits
   at 70 C than the tables show, and the delays will move the other way. The
   window is set by U_T and the cell's ratio and does not follow R to first
   order.
-* dt_bias is not drawn, and every figure simulates it from its schematic.
-  Its wiring will add capacitance to the loop's nodes, so the phase margin
-  (76.8 deg at worst on the schematic) and the bias start-up must be run
-  again on its extraction once it is drawn.
+* The rows simulate the extraction of each leaf with ideal wires between
+  them. The wiring between the leaves is extracted only in the macro's own
+  run of the wake bench (macro_wake_detect, met at every corner).
 * The offset figures come from the PDK's mismatch models in a fixed-seed
   run. No trim exists.
 * There is no protection on INP or INM. Both are thin-oxide gates and must

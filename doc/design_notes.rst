@@ -325,13 +325,168 @@ Benches
 * **Supply current ringing after PD entry.** In the first PD and wake
   waveform (``benches/pd_wake.sp``) the trapezoidal rule made i(vdd) ring by
   about 1 uA peak after PD entry, around a mean of a few nA. That deck uses
-  Gear integration, which removed the ringing and moved READY by 0.04 us. The
+  Gear integration, which removed the ringing and moved READY by 0.04 us.
+  biasstart and loop use it too (see the drawn macro below), and the other
   CI benches keep the default method.
 * **Model at the first operating point.** The first model gave every deck a
   "singular matrix" warning at its operating point, which ngspice starts
   from all nodes at zero and which the decks reach with the supply still at
   zero. The model now blends its drive with tanh(VDD / 0.1 V), so that it is
   held low and draws nothing at zero supply, and the warnings are gone.
+
+Drawn bias generator
+--------------------
+
+``layout/dt_bias.tcl`` draws dt_bias in the style of the core's script, and
+the drawing helpers of both leaves and the macro now sit in
+``layout/draw.tcl``. The block is 65.28 x 74.33 um. The resistor runs
+north to south along the west side as twenty straight bodies of 67.75 um,
+two for each of the ten 1 MOhm segments of the first cut, with a dummy body
+at each side and the joints at alternate ends in m1. The logic strip sits
+along the south edge, under one n-well row of the 21 mirror units and two
+dummies in the order M T M I M I M T S S I S S T M I M I M T M, which puts
+the centroid of every group on the row's axis. The two start-up stacks sit
+side by side, the OTA pair is dummy, VREF device, VR device, dummy, and Cc
+sits at the east edge away from the pair and the resistor. IBIAS, READY
+and PD leave on m3 at the south edge, towards dt_core's strip, and VREF at
+the north edge.
+
+``signoff run signoff/dt_bias.toml`` passes drc, lvs and pex (417 fF of
+wiring). On the extraction the loop's phase margin is 76.0 deg at worst
+(ff_hot) against 76.8 deg on the schematic, and bias_startup reads 24.4 us at
+ss_cold against 22.4 us.
+
+Failures met:
+
+* **Start-up that rested on a wire load.** The sense node SENSE is pulled
+  down by a few nA while the loop is off and is otherwise held only by its
+  capacitance. During a 10 us supply ramp its coupling to VDD, PD_B and
+  READY lifted it, READY went high with the bias off, the leg and the START
+  branch switched off, and the loop stayed in its zero-current state. The
+  schematic started only because of its estimated 5 fF wire load on SENSE,
+  and the LVS netlist (no wire loads) and the first extraction never started
+  at tt. A metal plate of 8.3 fF under SENSE made the extraction start at
+  the three corners in a scratch deck, but it was a capacitor that no
+  schematic showed. SENSE
+  now carries Csense, a 4 x 4 um cap_mim_m3_1 to VSS, in both views. With it
+  the extraction starts from supply ramps of 1, 10 and 100 us at tt, ss_cold
+  and ff_hot (a scratch copy of biasstart with the ramp as a parameter), and
+  READY rises about 1 us later than without it.
+* **The MIM's keep-out.** The G via stack next to Cc broke capm.11 and
+  met3.3d. It sits 6.2 um from the plate's centre, and an m4 stub reaches the
+  top plate.
+* **LOAD on the TAIL riser.** The first LOAD track started at the TAIL riser
+  instead of the drain of the VREF device, which lvs found.
+* **Sense units at the row's middle.** Clustering the four sense units to
+  shorten SENSE broke the start-up at ss before Csense was added, and they
+  are spread again.
+* **Device probes after extraction.** The extraction renumbers devices, so
+  biasstart's probes of the five IBIAS units and of the leg switch voided
+  every run. biasstart now wires the two leaves itself with a 0 V source in
+  IBIAS, and biasstart and loop read the start-up leg through a copy of the
+  stack's last device, held by two controlled sources at the voltages of
+  LEG6 and LEG7. Under the trapezoidal rule the copy's charge rang by up to
+  22 nA once the stack floated, so both decks use Gear integration. The new
+  deck with Gear agrees with the old one (IBIAS 25.09 against 25.08 nA, bias
+  start-up 17.81 against 17.73 us at tt on the schematic).
+* **Resistor note.** The note on R1 first gave 7.75 MOhm from the base
+  model's formula at the drawn width of 0.35 um. The combined models that
+  signoff simulates narrow the body to 0.2712 um, so each 67.75 um body is
+  0.5 MOhm and R is 10 MOhm, as I_R = 40 nA at tt shows.
+
+Drawn macro
+-----------
+
+``layout/duffel_trip.tcl`` reads the two leaves' GDS, places dt_bias above
+dt_core with their IBIAS pins in one column and a 2.7 um channel between
+them, and draws the rest in dt_core's frame, shifted so that the macro's
+lower left corner is the origin. READY, PD, VREF and IBIAS cross the
+leaves on m4 and jog on m3 in the channel. VDD runs on an m3 spine along
+the west side to dt_core's cell ring and to dt_bias, and VSS is a substrate
+tap ring around the macro with m1 ties to both leaves. The seven pins sit on
+m4 at the south edge in the order VDD VSS INP INM VREF PD OUT, and Magic
+writes the LEF with everything but the pins covered as an obstruction.
+The script finds every leaf pin by its label, so a leaf may move its pins
+along the same edge.
+
+Failures met:
+
+* **Labels read in the wrong cell.** After ``load`` of the second leaf,
+  ``findlabel`` left the box where it was and returned the middle of the
+  other cell. Selecting the top cell after each ``load`` fixed it.
+* **First DRC run.** An m1 tie stopped 0.02 um short of dt_core's VSS rail,
+  L-shaped routes left 0.2 um notches at their corners, and the m3 landings
+  of the via stacks were under the minimum area. Routes now run half their
+  width past each end, the tie overlaps the rail, and each stack has a
+  0.5 um m3 pad.
+
+Width over mismatch
+-------------------
+
+The own row width_spread holds mean - 3 sigma and mean + 3 sigma of the
+width in 30 samples at INM = 1.1 V to 30 to 80 mV at every corner. The 30
+fixed seeds fall on whatever devices the extraction lists in that order, so
+any layout change redraws the samples, and the 30-sample sigma moves by
+about 13 % from build to build. On the first macro build the 3/0.5 cell gave
+27.94 mV at ss_cold, under the limit, where an earlier build had read
+31.7 mV. The cell was resized, and every attempt below ran on the extraction
+of both leaves (``signoff sim signoff/duffel_trip.toml hyst --corner
+tt,ss_cold,ff_hot --at vth=1.1 --samples 30``, delay and iq at tt, hyst and
+delay at ss_cold and ff_hot, and ``make nodecap`` for the capacitance and
+the pair's V_DS at the flip). Device runs first showed that the cell pfets
+stay in weak inversion for any W/L from 0.5 to 8 at these currents (gm/I of
+17 to 19 per volt), so the unit's shape buys only about 5 %, and that a
+longer unit raises V_SG at ss_cold by 27 mV at L = 0.6 um and 80 mV at
+1 um against about 60 mV of spare pair V_DS. Area is the lever, paid in
+node capacitance and delay, with I0 raised to win the delay back within the
+300 nA goal. A sixth tail unit would have put the supply near 308 nA, so the
+five MT units were widened and the diode and the two hold-copy units kept at
+1/8, which keeps the hold timing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Build
+     - mean - 3 sigma, tt / ss_cold / ff_hot (mV)
+     - Delay at tt, rise / fall (us)
+     - Supply at tt (nA)
+     - A and B at tt (fF)
+     - Pair V_DS (mV)
+     - Stopped by
+   * - 3/0.5 cell, MT 1/8
+     - 31.02 / 27.94 / 35.09
+     - 1.836 / 1.907
+     - 270.7
+     - 65 to 79
+     - 155.7
+     - the row's limit at ss_cold
+   * - 3/0.7 cell, MT 1.1/8
+     - 35.72 / 32.13 / 40.59
+     - 1.986 / 2.035
+     - 293.2
+     - 81 to 99
+     - 115.4
+     - the delay goal (fall)
+   * - 3/0.65 cell, MT 1.1/8
+     - 34.75 / 31.22 / 39.50
+     - 1.920 / 1.959
+     - 293.5
+     - 77 to 94
+     - 122.5
+     - the 3 mV margin (1.22 mV)
+   * - 3/0.68 cell, MT 1.12/8 (kept)
+     - 36.83 / 33.23 / 41.78
+     - 1.936 / 1.985
+     - 298.2
+     - 80 to 97
+     - 117.5
+     - nothing
+
+The kept cell holds the margin at every corner in the 30-sample draw, and
+mean + 3 sigma stays at 62.12 mV at worst (ff_hot). Both goals now pass with
+little to spare (1.985 us and 298.2 nA). A 100-sample run at ss_cold of the
+same build gives a mean of 42.38 mV, a sigma of 3.23 mV and mean - 3 sigma
+of 32.68 mV, so the margin there is nearer 2.7 mV than 3.2 mV.
 
 Crossings outside CI
 --------------------
@@ -340,11 +495,13 @@ Crossings outside CI
 crossings of the specification's ranges (ss at 0 C and 1.98 V, ff at 70 C
 and 1.62 V, ss with low R and C, ff with high R and C), from
 ``crossings/duffel_trip_crossings.toml``, which CI never reads. Its last run,
-on the drawn and extracted dt_core with the dt_bias schematic, is in
+on the extraction of both drawn leaves with the 3/0.68 cell, is in
 ``doc/crossings.rst``. Every binding row was met there. The closest calls are
-ramp_glitch at 7.09 % of VDD (ss with low R and C) against 10 %, and the
-hysteresis width at 41.68 mV (ss at 1.98 V, vth = 1.1 V). Before the OUT
-clamp was added, ramp_glitch read 9.08 % at the same crossing. The first cut was
+ramp_glitch at 7.02 % of VDD (ss with low R and C) against 10 %, and the
+hysteresis width at 43.0 mV (ss at 1.98 V, vth = 1.1 V). The run before it,
+with dt_bias from its schematic and the 3/0.5 cell, read 7.09 % and
+41.68 mV, and before the OUT clamp was added ramp_glitch read 9.08 % at the
+same crossing. The first cut was
 also run at two of the crossings from scratch decks, with the same result
 (every row met).
 
@@ -358,18 +515,22 @@ Review figures
      - Value
      - Run
    * - bias_startup at ss_cold
-     - 22.4 us (ramp), 11.5 us (PD release)
-     - biasstart, ss_cold, schematic
+     - 24.4 us (ramp), 14.3 us (PD release)
+     - biasstart, ss_cold, extracted leaves (CI)
    * - wake_detect at ss_cold
      - 1 at vth = 0.7 and 1.1 V
-     - wake, ss_cold, schematic
+     - wake, ss_cold, extracted leaves (CI), and on the whole extracted
+       macro (macro_wake_detect)
    * - pair V_DS at the flip point, ss_cold, 1.62 V, vth = 1.1 V
-     - 155.8 mV (4 U_T is 94 mV at 0 C)
+     - 117.5 mV (4 U_T is 94 mV at 0 C)
      - ``make nodecap``, operating point 0.2 mV past the static V_H of its
-       hyst run, extracted dt_core (doc/node_capacitance.rst)
+       hyst run, extracted leaves (doc/node_capacitance.rst)
    * - hysteresis width at ss_cold, vth = 1.1 V
-     - 41.19 mV static (42.20 mV at 0.1 mV/us)
-     - hyst, first step of ``make nodecap``, extracted dt_core
+     - 42.34 mV static (43.3 mV at 0.1 mV/us)
+     - hyst, first step of ``make nodecap``, extracted leaves
    * - hysteresis width at ff_hot, vth = 1.1 V
-     - 49.97 mV static (50.78 mV at 0.1 mV/us)
+     - 51.65 mV static (52.5 mV at 0.1 mV/us)
      - same hyst run
+   * - width_spread, mean - 3 sigma at ss_cold, vth = 1.1 V
+     - 33.23 mV in 30 samples, 32.68 mV in 100 samples
+     - CI, and a 100-sample ``signoff sim`` hyst run of the same build

@@ -2,12 +2,14 @@ Design review findings
 ======================
 
 The plan was reviewed before any design work by hand calculation from the kit's
-model cards, again by reading the plan against the specification, and a third
-time after the resize and before the layout and model. No review simulated
-anything. The rows and benches in the last column run on the built design in
-CI, except the two characterisation tables of ``make characterise``, which
-run outside it. Each finding below is held by a bench, a row of
-``signoff/duffel_trip.toml`` or one of those tables.
+model cards, again by reading the plan against the specification, a third
+time after the resize and before the layout and model, and a fourth time
+before the whole macro was drawn. No review simulated anything. The rows and
+benches in the last column run on the built design in CI, except the two
+characterisation tables of ``make characterise``, which run outside it. Each
+finding below is held by a bench, a row of a configuration in ``signoff/``
+or one of those tables, or stands in ``signoff/pending`` with the part that
+is not built yet.
 
 First review
 ------------
@@ -91,8 +93,10 @@ First review
      - No change needed.
      - ``.ci/run`` on a clean clone took 1 min 22 s for the first cut and
        2 min 36 s (about 13 CPU minutes) with the drawn core, its analog
-       configuration and four faults, and 4 min 40 s (about 20 CPU minutes)
-       with the model bench, the wakeup bench and five faults
+       configuration and four faults, 4 min 40 s (about 20 CPU minutes)
+       with the model bench, the wakeup bench and five faults, and 7 min 13 s
+       (about 36 CPU minutes) with both leaves and the macro drawn, four
+       configurations, width_spread and eight faults
 
 Second review
 -------------
@@ -220,3 +224,69 @@ integrated the model's equation numerically. It simulated nothing.
      - the model bench, which prints the transistors' idd_low_na,
        idd_high_na and ipd_na at every corner and reads them back on the
        model within 1 %
+
+Fourth review
+-------------
+
+The fourth review read the plan for the whole macro drawn and for the
+capacitance-to-frequency oscillator against the built netlists, benches and
+configurations and the sign-off tool's behaviour. It simulated nothing. The
+oscillator is not built yet, so R10, R11 and m13 stand in
+``signoff/pending`` with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - A mismatch row written with samples and no ``corners`` key runs at tt
+       alone, where mean - 3 sigma of the width is about 35 mV, and never
+       at ss_cold, where the mean is 41 mV and mean - 3 sigma about 31 mV.
+     - serious
+     - The own row ``width_spread`` writes ``corners = ["tt", "ss_cold",
+       "ff_hot"]`` out. On the first build of the whole macro the 3/0.5
+       cell read 27.94 mV at ss_cold, so the cell unit became 3/0.68 and the
+       five tail mirror units 1.12/8 (I0 = 5.6 IBIAS), which holds the row
+       with both goals still met (design notes, width over mismatch). The
+       margin is 3.23 mV in CI's draw of 30 samples and 2.68 mV in a
+       100-sample run at ss_cold, under the 3 mV aim, because more area
+       would cost the 2 us delay goal, which ranks above the margin.
+     - own row ``width_spread`` (30 samples, vth 1.1 V, every corner)
+   * - R10
+     - An absolute period spread of 2 % at 22 pF cannot be met, because the
+       window and the pump current each spread by several percent.
+     - serious
+     - The oscillator's row holds the ratio T(100 pF) / T(10 pF) within
+       each sample.
+     - not built yet (``duffel_trip_cf`` in ``signoff/pending``)
+   * - R11
+     - A first period within 300 us at 100 pF is shorter than one period,
+       and CS may start at 0 V after a long power-down.
+     - serious
+     - CS is tied to INM while the cell is held after release, and the row
+       is PD release to the first rising edge at 200 us.
+     - not built yet (``duffel_trip_cf`` in ``signoff/pending``)
+   * - R12
+     - Once dt_bias is extracted its devices are renumbered, so the six
+       ``@m`` probes of biasstart void every bias_startup run, and
+       ``start_leg_stuck_on`` patched only the schematic.
+     - serious
+     - biasstart wires the two leaves itself and reads IBIAS through a 0 V
+       source, and biasstart and loop read the start-up leg through a copy of
+       the stack's last device held at the voltages of its two nodes. The
+       fault patches ``xschem/dt_bias.sch`` and ``layout/dt_bias.tcl``, and
+       its build remakes both.
+     - ``bias_startup`` and ``loop_phase_margin`` at every corner on the
+       extracted dt_bias, and the fault ``start_leg_stuck_on`` in the faults
+       group of ``signoff/duffel_trip.toml``
+   * - m13
+     - The oscillator's period counted each comparator delay once, though
+       it is paid twice.
+     - minor
+     - Formula corrected, linearity row set in full scale.
+     - not built yet (``duffel_trip_cf`` in ``signoff/pending``)

@@ -12,8 +12,8 @@ With k > 1 the node is bistable, so the window comes from its two folds and
 no event function is needed. For k = 2 the folds lie at s = +-0.707 and at a
 normalised drive of +-0.533, so the static window is 1.066 V_s wide and is
 centred on V_os. OUT switches when s passes zero. For example, the fit at tt
-sets V_s = 41.69 mV, whose folds are 44.4 mV apart, and the hyst deck reads
-45.09 mV on the model because the deck's sweep adds the model's own lag.
+sets V_s = 43.04 mV, whose folds are 45.9 mV apart, and the hyst deck reads
+46.54 mV on the model because the deck's sweep adds the model's own lag.
 
 How it works
 ------------
@@ -49,13 +49,13 @@ file.
 ========== ====== ========= ==================================================
 parameter  unit   default   meaning
 ========== ====== ========= ==================================================
-v_s        V      41.69m    scale of the window, which is 1.066 v_s wide
-v_os       V      -0.031m   centre of the window in V_d
-tau        s      0.812u    time constant of s
+v_s        V      43.04m    scale of the window, which is 1.066 v_s wide
+v_os       V      -0.041m   centre of the window in V_d
+tau        s      0.820u    time constant of s
 k                 2         feedback of s, must be above 1
-idd_low    A      270.4n    VDD current, enabled, OUT low
-idd_high   A      210.0n    VDD current, enabled, OUT high
-idd_pd     A      0.151n    VDD current with PD high
+idd_low    A      298.2n    VDD current, enabled, OUT low
+idd_high   A      230.3n    VDD current, enabled, OUT high
+idd_pd     A      0.152n    VDD current with PD high
 r_out      Ohm    10k       output resistance
 out_gain          8         slope of OUT against s
 v_logic    V      20m       width of the PD threshold
@@ -69,7 +69,7 @@ The model bench (``model`` in ``signoff/duffel_trip.toml``, run by
 decks from the committed benches ``hyst.sp``, ``delay.sp``, ``iq.sp`` and
 ``pd.sp`` in the way signoff builds its own. Each deck gets the corner's
 header and, for the transistors, the cells that signoff hands over (the
-extracted dt_core and the dt_bias schematic), the kit's standard cells for
+extracted dt_bias and dt_core), the kit's standard cells for
 the load inverter, and the deck itself with its include of the top level
 kept or pointed at the model wrapper. The supply and threshold follow as
 ``.param`` lines after the deck's own. Every deck and log is kept in the run
@@ -95,8 +95,8 @@ folder, and ngspice runs with one thread, at most three at once.
 
 The fold formula alone would count the sweep's lag twice, since the decks
 read the model's lag on top of the transistors' lag that is already in the
-width. At tt the first guess reads 45.73 mV against 45.08 mV, and the search
-brings V_s down from 42.30 to 41.69 mV.
+width. At tt the first guess reads 47.19 mV against 46.53 mV, and the search
+brings V_s down from 43.66 to 43.04 mV.
 
 The bench exits with an error when any ngspice run fails or reports an
 error, when a figure is missing, garbled or left at the deck's value for an
@@ -147,9 +147,9 @@ Results
 -------
 
 These figures come from ``signoff sim signoff/duffel_trip.toml model
---corner CORNER --samples 0``, with the transistors simulated on the
-extracted dt_core and the dt_bias schematic. All but the last column are the
-model's. Each run took 15 to 20 s.
+--corner CORNER --samples 0`` as the model bench of the CI run, with the
+transistors simulated on the extracted dt_bias and dt_core. All but the last
+column are the model's.
 
 .. list-table::
    :header-rows: 1
@@ -163,34 +163,34 @@ model's. Each run took 15 to 20 s.
      - error at 0.7, 1.1 V
      - transistors' width at 0.7, 1.1 V
    * - tt
-     - 45.09 mV
-     - -0.032 mV
-     - 41.69 mV
-     - 0.812 us
-     - 1.883 us
-     - 0.90, 0.87 %
-     - 45.50, 44.70 mV
+     - 46.54 mV
+     - -0.040 mV
+     - 43.04 mV
+     - 0.820 us
+     - 1.959 us
+     - 0.92, 0.93 %
+     - 46.97, 46.11 mV
    * - ss_cold
-     - 41.71 mV
-     - -0.046 mV
-     - 38.44 mV
-     - 1.022 us
-     - 2.185 us
-     - 0.94, 1.26 %
-     - 42.11, 41.19 mV
+     - 43.05 mV
+     - -0.048 mV
+     - 39.70 mV
+     - 1.002 us
+     - 2.209 us
+     - 0.95, 1.67 %
+     - 43.46, 42.34 mV
    * - ff_hot
-     - 50.39 mV
-     - -0.038 mV
-     - 46.76 mV
-     - 0.604 us
-     - 1.568 us
-     - 0.93, 0.84 %
-     - 50.86, 49.97 mV
+     - 52.12 mV
+     - -0.041 mV
+     - 48.37 mV
+     - 0.621 us
+     - 1.660 us
+     - 0.98, 0.91 %
+     - 52.63, 51.65 mV
 
-Every fit took three runs. The transistors' delays were 1.84 and 1.93 us at
+Every fit took three runs. The transistors' delays were 1.94 and 1.99 us at
 tt, and the model's rise and fall are equal, at their mean. The model's
 width does not depend on INM, so the error at 0.7 and 1.1 V is the
-transistors' own spread of about 1 % over the threshold.
+transistors' own spread of about 2 % over the threshold.
 
 Using the model in ngspice
 --------------------------
@@ -210,10 +210,10 @@ ngspice resolves a relative ``pre_osdi`` path against the folder of the top
 deck, even when the line sits in an included file, so the wrapper does not
 load the file itself. An ``osdi`` line in ``.spiceinit`` serves as well. To
 use another corner's fit, set the parameters after the include, for example
-``.param duffel_trip_v_s=38.44m duffel_trip_tau=1.022u`` for ss_cold. A deck
+``.param duffel_trip_v_s=39.70m duffel_trip_tau=1.002u`` for ss_cold. A deck
 can also place the model directly, as an N device with its own card::
 
-    .model cmp_ss duffel_trip_va v_s=38.44m v_os=-0.046m tau=1.022u
+    .model cmp_ss duffel_trip_va v_s=39.70m v_os=-0.049m tau=1.002u
     ncmp vdd vss inp inm vref pd out cmp_ss
 
 Limits
@@ -221,12 +221,12 @@ Limits
 
 * There is no bias start-up or wake hold. After PD is released, or once the
   supply is up, s follows the input at once, while the macro waits for
-  READY and its hold (bias_startup is 22.4 us at worst).
+  READY and its hold (bias_startup is 24.4 us at worst).
 * Nothing depends on supply or temperature beyond the fit. Each corner has
   its own parameters, and within one the window, delay and currents do not
   follow VDD.
 * The window does not depend on INM, while the transistors' width moves by
-  about 1 % over 0.7 to 1.1 V.
+  about 2 % over 0.7 to 1.1 V.
 * The delay is fitted at 20 mV beyond the static thresholds only. At other
   overdrives it follows the model's own step response, which was not
   compared with the transistors.

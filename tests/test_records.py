@@ -292,3 +292,29 @@ def test_a_run_that_writes_nothing_fails(tmp_path):
 def test_an_unknown_record_is_refused():
     with pytest.raises(SystemExit):
         records.main(["nothing"])
+
+
+# which view a record ran on
+
+def view_folder(tmp_path, cells, deck=".include spice/duffel_trip.spice\n"):
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "run.sp").write_text(deck)
+    return tmp_path
+
+
+def test_a_record_on_both_extracted_leaves_passes(tmp_path):
+    cells = "* dt_bias, extracted by Magic\n.subckt dt_bias\n.ends\n* dt_core, extracted by Magic\n.subckt dt_core\n.ends\n"
+    records.check_view(view_folder(tmp_path, cells), extracted=True)
+
+
+@pytest.mark.parametrize("schematic", ["dt_bias", "dt_core"])
+def test_a_leaf_from_its_schematic_fails(tmp_path, schematic):
+    lines = [f"* {leaf}, extracted by Magic" if leaf != schematic else f"* {leaf}" for leaf in ("dt_bias", "dt_core")]
+    with pytest.raises(records.RecordError, match=schematic):
+        records.check_view(view_folder(tmp_path, "\n".join(lines) + "\n"), extracted=True)
+
+
+def test_a_model_record_with_transistors_fails(tmp_path):
+    deck = ".include spice/duffel_trip_model.spice\nncomparator a b c d e f g duffel_trip_va\n"
+    with pytest.raises(records.RecordError):
+        records.check_view(view_folder(tmp_path, ".subckt dt_core VDD\n.ends\n", deck), extracted=False)

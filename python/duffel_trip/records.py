@@ -49,7 +49,7 @@ SPICE_SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-
                   "f": 1e-15}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
 TRAN_LINE = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-EXTRACTED_CORE = "* dt_core, extracted by Magic"
+LEAVES = ("dt_bias", "dt_core")
 
 
 class RecordError(ValueError):
@@ -181,14 +181,15 @@ def load(folder: Path, raw: str, names, stop: float) -> dict[str, np.ndarray]:
 
 
 def check_view(folder: Path, extracted: bool) -> None:
-    """The run used the model, or the extracted dt_core, as its record says."""
+    """The run used the model, or the extracted leaves, as its record says."""
     try:
         cells = (folder / "cells.spice").read_text()
         deck = (folder / "run.sp").read_text()
     except OSError as error:
         raise RecordError(f"{folder}: {error.strerror or error}") from None
-    if extracted and EXTRACTED_CORE not in cells:
-        raise RecordError(f"{folder}: dt_core was not simulated from its extraction")
+    for leaf in LEAVES if extracted else ():
+        if f"* {leaf}, extracted by Magic" not in cells:
+            raise RecordError(f"{folder}: {leaf} was not simulated from its extraction")
     if not extracted and ("duffel_trip_va" not in deck or re.search(r"^\.subckt dt_core\b", cells, re.MULTILINE)):
         raise RecordError(f"{folder}: the run did not simulate the model alone")
 
@@ -528,8 +529,7 @@ def record_pd_wake(run: Run, csv_dir: Path, plot_dir: Path) -> tuple[list[str], 
     rows = [[f"{when * 1e6:.2f}", fixed(pd, 4), fixed(inp, 5), fixed(out, 4), fixed(ready, 4), f"{idd * 1e9:.4g}"]
             for when, pd, inp, out, ready, idd in zip(points["time"], points["pd"], points["inp"], points["out"],
                                                       points["ready"], points["idd"])]
-    view = ("dt_core extracted by Magic, dt_bias schematic, sky130_fd_sc_hd__inv_1 load; tt, 1.8 V, 27 C, "
-            "INM 0.9 V")
+    view = "dt_bias and dt_core extracted by Magic, sky130_fd_sc_hd__inv_1 load; tt, 1.8 V, 27 C, INM 0.9 V"
     write_csv(csv_dir / "pd_wake_waveform.csv",
               [run.made_by("pd_wake"), f"{view}; {WAVEFORM_POINTS} bins, voltages at each bin centre and idd_na "
                "averaged over the bin"],
@@ -644,7 +644,7 @@ def plot_pd_wake(path: Path, points, timing, run: Run) -> None:
     axes[3].semilogy(t, np.clip(points["idd"] * 1e9, 0.05, None), color="tab:purple")
     axes[3].set_ylabel("IDD (nA)")
     axes[3].set_xlabel("time (us)")
-    figure.suptitle(f"PD and wake at tt, extracted dt_core with the dt_bias schematic: READY "
+    figure.suptitle(f"PD and wake at tt, extracted dt_bias and dt_core: READY "
                     f"{timing['ready_us'][0]:.1f} us after release, OUT low {timing['pd_entry_ns'][0]:.0f} ns after "
                     f"PD entry\n{run.text}", fontsize=8)
     figure.tight_layout()
