@@ -55,7 +55,6 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/duffel_trip.gds
 
 # the macro's script reads both leaves and writes the LEF beside its GDS
 build/layout/duffel_trip.gds: $(LAYOUT_CELLS:%=build/layout/%.gds)
-build/layout/duffel_trip.lef: build/layout/duffel_trip.gds
 
 # Magic returns 0 even when the script stops on an error, so the GDS is removed
 # first and the log is searched.
