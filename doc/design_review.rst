@@ -94,8 +94,8 @@ First review
      - ``.ci/run`` on a clean clone took 1 min 22 s for the first cut and
        2 min 36 s (about 13 CPU minutes) with the drawn core, its analog
        configuration and four faults, 4 min 40 s (about 20 CPU minutes)
-       with the model bench, the wakeup bench and five faults, and 7 min 13 s
-       (about 36 CPU minutes) with both leaves and the macro drawn, four
+       with the model bench, the wakeup bench and five faults, and 7 min 44 s
+       (about 38 CPU minutes) with both leaves and the macro drawn, four
        configurations, width_spread and eight faults
 
 Second review

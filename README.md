@@ -176,7 +176,7 @@ first compares each committed schematic with what its generator types out.
 `make crossings`, `make nodecap` and `make characterise` are outside CI, and
 their results are committed with the command that made them. The Python
 packages come from `requirements.txt` into `.venv`, which the targets create
-when it is missing. On a clean clone `.ci/run` took 7 min 13 s (36 CPU
+when it is missing. On a clean clone `.ci/run` took 7 min 44 s (38 CPU
 minutes on 8 cores).
 
 ## Tools
