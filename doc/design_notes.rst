@@ -419,6 +419,10 @@ Failures met:
   of the via stacks were under the minimum area. Routes now run half their
   width past each end, the tie overlaps the rail, and each stack has a
   0.5 um m3 pad.
+* **A pin cut short in the LEF.** With point labels, Magic wrote each LEF
+  pin as the one tile under its label, and VSS's pin came out 0.4 x 0.34 um
+  because a via pad split its metal. Each label now covers its pin's metal
+  from the edge to the channel, and every pin is at least 1.7 um long.
 
 Width over mismatch
 -------------------
