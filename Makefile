@@ -2,7 +2,8 @@
 
 SHELL := /bin/bash
 CONFIG := signoff/duffel_trip.toml
-CELLS := dt_bias dt_core
+CELLS := dt_bias dt_core dt_osc
+LAYOUT_CELLS := dt_bias dt_core
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)/python
@@ -35,7 +36,7 @@ build/xschem/lvs/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | $(XSCHEM_H
 	grep -q '^\.subckt $*' $@
 
 # reference for the drawn macro's LVS: the top and both leaves
-build/lvs/duffel_trip.spice: spice/duffel_trip.spice $(CELLS:%=build/xschem/lvs/%.spice)
+build/lvs/duffel_trip.spice: spice/duffel_trip.spice $(LAYOUT_CELLS:%=build/xschem/lvs/%.spice)
 	mkdir -p $(@D)
 	cat $^ > $@
 
@@ -49,7 +50,6 @@ schematics:
 # layout: the two leaf cells, then the macro that places them
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-LAYOUT_CELLS := dt_bias dt_core
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/duffel_trip.gds
 

@@ -202,9 +202,12 @@ BENCHES = {"biasstart": biasstart, "func": func}
 
 
 def main(argv=None) -> int:
+    from . import oscillator
+
+    benches = {**BENCHES, **oscillator.BENCHES}
     arguments = sys.argv[1:] if argv is None else list(argv)
-    if len(arguments) != 1 or arguments[0] not in BENCHES:
-        print(f"usage: python -m duffel_trip.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+    if len(arguments) != 1 or arguments[0] not in benches:
+        print(f"usage: python -m duffel_trip.post {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
     bench = arguments[0]
 
@@ -214,7 +217,7 @@ def main(argv=None) -> int:
         return 2
 
     try:
-        report = BENCHES[bench](Path(folder))
+        report = benches[bench](Path(folder))
     except ValueError as error:
         print(f"duffel_trip.post {bench}: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,67 @@
+"""Types out xschem/dt_osc.sch: python3 xschem/dt_osc_gen.py > xschem/dt_osc.sch"""
+import sys
+
+from unit_schematic import MIM, NFET, PFET, WIRE, schematic
+
+# the IBIAS line's own unit, so that I_P = IBIAS
+UNIT_N = (1, 8)
+UNIT_P = (1, 8)
+INV = (0.42, 0.5)
+# switches on CS: L 0.5 for low leakage during PD at ff_hot, and little charge per edge
+SWITCH = (0.42, 0.5)
+HOLD_UNITS = 4
+
+groups = []
+
+
+def group(title, x, y, rows):
+    groups.append((title, x, y, rows))
+
+
+group("pump mirrors", 0, 0, [
+    ("MSINK", NFET, ("SINK", "IBIAS", "VSS", "VSS"), UNIT_N, "one IBIAS unit: I_P = IBIAS"),
+    ("MREF", NFET, ("PGATE", "IBIAS", "VSS", "VSS"), UNIT_N, "one IBIAS unit into the pfet diode"),
+    ("MPDIODE", PFET, ("PGATE", "PGATE", "VDD", "VDD"), UNIT_P, "W/L 1/8: long diode, 1:1"),
+    ("MSOURCE", PFET, ("SOURCE", "PGATE", "VDD", "VDD"), UNIT_P, "as the diode: I_P sourced"),
+    ("MPOFF", PFET, ("PGATE", "PD_B", "VDD", "VDD"), (0.42, 1), "PD: pfet mirror gate to VDD, L 1"),
+])
+group("steering", 700, 0, [
+    ("MSCS", NFET, ("CS", "OUT", "SINK", "VSS"), SWITCH, "sink from CS while OUT high"),
+    ("MSDUMP", NFET, ("VDD", "OUT_B", "SINK", "VSS"), SWITCH, "sink from VDD while OUT low, so the mirror stays on"),
+    ("MPCS", PFET, ("CS", "OUT", "SOURCE", "VDD"), SWITCH, "source into CS while OUT low"),
+    ("MPDUMP", PFET, ("VSS", "OUT_B", "SOURCE", "VDD"), SWITCH, "source into VSS while OUT high"),
+    ("MOBP", PFET, ("OUT_B", "OUT", "VDD", "VDD"), INV, "L 0.5: low pfet leakage at ff_hot"),
+    ("MOBN", NFET, ("OUT_B", "OUT", "VSS", "VSS"), INV, "L 0.5 to match its pfet"),
+])
+group("hold copy", 1400, 0, [
+    ("MPDP", PFET, ("PD_B", "PD", "VDD", "VDD"), INV, "L 0.5: low pfet leakage at ff_hot"),
+    ("MPDN", NFET, ("PD_B", "PD", "VSS", "VSS"), INV, "L 0.5 to match its pfet"),
+    ("MHR", PFET, ("HOLD", "READY", "VDD", "VDD"), (0.42, 1), "HOLD high while READY low, L 1"),
+    ("MHP", PFET, ("HOLD", "PD_B", "VDD", "VDD"), (0.42, 1), "HOLD high while PD high, L 1"),
+    ("MHS", NFET, ("HOLD", "READY", "RELEASE", "VSS"), (0.42, 1), "READY enables the discharge"),
+    *[(f"MHC{i}", NFET, ("RELEASE" if i == 1 else f"COPY{i - 1}", "IBIAS", "VSS" if i == HOLD_UNITS else f"COPY{i}", "VSS"),
+       UNIT_N, "4 units in series: half the core's discharge, so CS is let go after the cell")
+      for i in range(1, HOLD_UNITS + 1)],
+    ("CHOLD", MIM, ("HOLD", "VDD"), (5, 5), "50 fF to VDD, as in the core: HOLD rises with the supply ramp"),
+])
+group("CS tie", 2100, 0, [
+    ("MTP1", PFET, ("TIE_B", "HOLD", "VDD", "VDD"), INV, "NAND of HOLD and PD_B"),
+    ("MTP2", PFET, ("TIE_B", "PD_B", "VDD", "VDD"), INV, "NAND of HOLD and PD_B"),
+    ("MTN1", NFET, ("TIE_B", "HOLD", "STACK", "VSS"), INV, "NAND of HOLD and PD_B"),
+    ("MTN2", NFET, ("STACK", "PD_B", "VSS", "VSS"), INV, "NAND of HOLD and PD_B"),
+    ("MTIP", PFET, ("TIE", "TIE_B", "VDD", "VDD"), INV, "L 0.5: low pfet leakage at ff_hot"),
+    ("MTIN", NFET, ("TIE", "TIE_B", "VSS", "VSS"), INV, "L 0.5 to match its pfet"),
+    ("MTGN", NFET, ("CS", "TIE", "INM", "VSS"), (1, 0.5), "CS to INM while held, from 0 V to VDD: 100 pF settles in a few us"),
+    ("MTGP", PFET, ("CS", "TIE_B", "INM", "VDD"), (1, 0.5), "pfet half of the tie"),
+])
+group("wire loads", 2800, 0, [
+    ("CWCS", WIRE, ("CS", "VSS"), "5f", "estimated wire load"),
+    ("CWSINK", WIRE, ("SINK", "VSS"), "2f", "estimated wire load"),
+    ("CWSOURCE", WIRE, ("SOURCE", "VSS"), "2f", "estimated wire load"),
+    ("CWHOLD", WIRE, ("HOLD", "VSS"), "2f", "estimated wire load"),
+])
+
+PINS = [("VDD", "iopin"), ("VSS", "iopin"), ("CS", "iopin"), ("INM", "ipin"), ("PD", "ipin"),
+        ("READY", "ipin"), ("IBIAS", "iopin"), ("OUT", "ipin")]
+
+sys.stdout.write(schematic("xschem/dt_osc_gen.py", PINS, groups))
