@@ -51,8 +51,8 @@ group("CS tie", 2100, 0, [
     ("MTN2", NFET, ("STACK", "PD_B", "VSS", "VSS"), INV, "NAND of HOLD and PD_B"),
     ("MTIP", PFET, ("TIE", "TIE_B", "VDD", "VDD"), INV, "L 0.5: low pfet leakage at ff_hot"),
     ("MTIN", NFET, ("TIE", "TIE_B", "VSS", "VSS"), INV, "L 0.5 to match its pfet"),
-    ("MTGN", NFET, ("CS", "TIE", "INM", "VSS"), (1, 0.5), "CS to INM while held, from 0 V to VDD: 100 pF settles in a few us"),
-    ("MTGP", PFET, ("CS", "TIE_B", "INM", "VDD"), (1, 0.5), "pfet half of the tie"),
+    ("MTGN", NFET, ("CS", "TIE", "INM", "VSS"), (4, 0.15), "W/L 4/0.15: under 10 kOhm near INM at ss_cold, so 100 pF settles well inside the hold"),
+    ("MTGP", PFET, ("CS", "TIE_B", "INM", "VDD"), (4, 0.15), "pfet half of the tie, as the nfet"),
 ])
 group("wire loads", 2800, 0, [
     ("CWCS", WIRE, ("CS", "VSS"), "5f", "estimated wire load"),

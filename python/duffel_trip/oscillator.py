@@ -10,6 +10,14 @@ from . import measure
 from .post import PostError, Report, load, release_time
 
 OSC_VECTORS = ("time", "cs", "fout", "vdd", "pd", "i(vdd)")
+PERIOD_VECTORS = ("time", "fout", "vdd", "pd")
+CSCAP_VECTORS = ("time", "cs", "fout", "vdd", "i(vcs)")
+LINEARITY_PF = (5, 22, 47, 100)
+RATIO_PF = (10, 100)
+FULL_SCALE_PF = 100
+PD_HOLD = 1e-3
+PD_AVERAGE = 200e-6
+CHATTER = 0.5
 
 
 class Cycles(NamedTuple):
@@ -41,6 +49,9 @@ def cycles(t, fout, pd, level) -> Cycles:
             raise PostError(f"{len(inside)} falling edges between rises at {start * 1e6:.4g} and {stop * 1e6:.4g} us")
         periods.append(stop - start)
         highs.append(inside[0] - start)
+    if periods and min(periods) < CHATTER * float(np.median(periods)):
+        raise PostError(f"a period of {min(periods) * 1e6:.4g} us against a median of "
+                        f"{float(np.median(periods)) * 1e6:.4g} us: FOUT chatters")
     return Cycles(float(rises[0] - release), np.array(periods), np.array(highs), float(rises[0]), float(rises[-1]))
 
 
@@ -54,13 +65,35 @@ def mean_over(t, y, start, stop) -> float:
     return float(np.trapezoid(values, times) / (stop - start))
 
 
-def osc(folder) -> Report:
-    wave = load(folder / "osc.raw", OSC_VECTORS)
-    t = wave["time"]
+def supply_of(wave) -> float:
     supply = float(wave["vdd"][-1])
     if supply <= 0:
         raise PostError(f"final VDD is {supply:.6g} V")
-    found = cycles(t, wave["fout"], wave["pd"], supply / 2)
+    return supply
+
+
+def mean_period(path) -> float:
+    """Mean whole period of FOUT in one record; fails unless there is one."""
+    wave = load(path, PERIOD_VECTORS)
+    found = cycles(wave["time"], wave["fout"], wave["pd"], supply_of(wave) / 2)
+    if len(found.periods) == 0:
+        raise PostError(f"{path}: no whole period of FOUT after PD release")
+    return float(np.mean(found.periods))
+
+
+def read_back(periods: dict) -> dict:
+    """Capacitance read from each period by the line through the two end points."""
+    low, high = min(periods), max(periods)
+    slope = (periods[high] - periods[low]) / (high - low)
+    if not slope > 0:
+        raise PostError(f"the period does not grow from {low} to {high} pF")
+    return {capacitance: low + (period - periods[low]) / slope for capacitance, period in periods.items()}
+
+
+def osc(folder) -> Report:
+    wave = load(folder / "osc.raw", OSC_VECTORS)
+    t = wave["time"]
+    found = cycles(t, wave["fout"], wave["pd"], supply_of(wave) / 2)
 
     report = Report()
     report.add("periods", len(found.periods))
@@ -78,4 +111,74 @@ def osc(folder) -> Report:
     return report
 
 
-BENCHES = {"osc": osc}
+def linearity(folder) -> Report:
+    periods = {capacitance: mean_period(folder / f"linearity_{capacitance}.raw") for capacitance in LINEARITY_PF}
+    read = read_back(periods)
+
+    report = Report()
+    for capacitance in LINEARITY_PF:
+        report.add(f"t{capacitance}_us", periods[capacitance] * 1e6)
+    errors = []
+    for capacitance in LINEARITY_PF[1:-1]:
+        report.add(f"c{capacitance}_pf", read[capacitance])
+        errors.append(abs(read[capacitance] - capacitance))
+    report.add("err_pct", 100 * max(errors) / FULL_SCALE_PF)
+    return report
+
+
+def ratio(folder) -> Report:
+    small, large = RATIO_PF
+    periods = {capacitance: mean_period(folder / f"ratio_{capacitance}.raw") for capacitance in RATIO_PF}
+    report = Report()
+    report.add(f"t{small}_us", periods[small] * 1e6)
+    report.add(f"t{large}_us", periods[large] * 1e6)
+    report.add("ratio", periods[large] / periods[small])
+    return report
+
+
+def cfpd(folder) -> Report:
+    wave = load(folder / "cfpd.raw", OSC_VECTORS)
+    t = wave["time"]
+    supply = supply_of(wave)
+    release = release_time(t, wave["pd"])
+    rises = measure.crossings(t, wave["pd"], supply / 2, "rise")
+    if len(rises) != 1 or rises[0] < release:
+        raise PostError(f"PD rises {len(rises)} times, expected once after its release")
+    start = float(rises[0])
+    stop = start + PD_HOLD
+    if t[-1] < stop:
+        raise PostError(f"record ends {(stop - t[-1]) * 1e6:.4g} us short of 1 ms of power-down")
+    if np.any(wave["fout"][t >= start + 1e-6] > 0.1 * supply):
+        raise PostError("FOUT is not held low during power-down")
+
+    report = Report()
+    report.add("ipd_na", -1e9 * mean_over(t, wave["i(vdd)"], stop - PD_AVERAGE, stop))
+    drift = np.interp(stop, t, wave["cs"]) - np.interp(start, t, wave["cs"])
+    report.add("cs_drift_mv", 1e3 * abs(float(drift)))
+    return report
+
+
+def cscap(folder) -> Report:
+    """Capacitance on CS from the current of the source that drives it.
+
+    On the ramps the current into CS is I_pump + C dV/dt, so C is the slope of
+    that current against dV/dt over the samples of both ramps.
+    """
+    wave = load(folder / "cscap.raw", CSCAP_VECTORS)
+    t = wave["time"]
+    supply = supply_of(wave)
+    if np.max(wave["fout"]) > 0.1 * supply:
+        raise PostError("FOUT rose, so the pump was not steered into CS throughout")
+    rate = np.gradient(wave["cs"], t)
+    ramps = np.abs(rate) > 0.5 * np.max(np.abs(rate))
+    if np.sum(rate[ramps] > 0) < 10 or np.sum(rate[ramps] < 0) < 10:
+        raise PostError("CS is not ramped both up and down")
+    current = -wave["i(vcs)"][ramps]
+    capacitance = np.polyfit(rate[ramps], current, 1)[0]
+
+    report = Report()
+    report.add("cs_pf", float(capacitance) * 1e12)
+    return report
+
+
+BENCHES = {"osc": osc, "linearity": linearity, "ratio": ratio, "cfpd": cfpd, "cscap": cscap}

@@ -1,0 +1,20 @@
+* duffel_trip_cf with its supplies, references and FOUT load, for the oscillator's decks
+
+.include spice/duffel_trip_cf.spice
+
+.param vdd=1.8 vth=0.9 vref=0.4
+* PD released at 40 us, and asserted again at pd_again
+.param pd_again=1
+
+* supplies and references
+vdd vdd 0 {vdd}
+vss vss 0 0
+vld vld 0 {vdd}
+vref vref_src 0 {vref}
+rref vref_src vref 10k
+vinm inm_src 0 {vth}
+rinm inm_src inm 10k
+vpd pd 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 {pd_again} 0 {pd_again+10n} {vdd})
+
+xdut vdd vss cs inm vref pd fout duffel_trip_cf
+xload fout vss vss vld vld foutb sky130_fd_sc_hd__inv_1

@@ -1,0 +1,20 @@
+duffel-trip linearity: periods at 5, 22, 47 and 100 pF in one sample
+
+.include benches/cf_fixture.sp
+
+csense cs vss 5p
+.ic v(cs)=0
+
+.control
+set num_threads=1
+foreach cs 5 22 47 100
+  alter csense = {$cs}e-12
+  let stop = 240e-6 + {$cs}e-12*0.1/20e-9*3.5
+  save v(fout) v(vdd) v(pd)
+  tran 0.1u $&stop
+  write linearity_{$cs}.raw v(fout) v(vdd) v(pd)
+  reset
+end
+.endc
+
+.end
