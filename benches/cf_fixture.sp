@@ -16,5 +16,9 @@ vinm inm_src 0 {vth}
 rinm inm_src inm 10k
 vpd pd 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 {pd_again} 0 {pd_again+10n} {vdd})
 
+* Gear integration, because the trapezoidal rule rings at FOUT's edges and
+* once flipped FIRST for 5 us at ff_hot, a 2.4 mV step on 100 pF
+.option method=gear
+
 xdut vdd vss cs inm vref pd fout duffel_trip_cf
 xload fout vss vss vld vld foutb sky130_fd_sc_hd__inv_1

@@ -9,7 +9,7 @@ csense cs vss 10p
 set num_threads=1
 foreach cs 10 100
   alter csense = {$cs}e-12
-  let stop = 240e-6 + {$cs}e-12*0.1/20e-9*2.2
+  let stop = 300e-6 + {$cs}e-12*0.1/7e-9*2.3
   save v(fout) v(vdd) v(pd)
   tran 0.1u $&stop
   write ratio_{$cs}.raw v(fout) v(vdd) v(pd)

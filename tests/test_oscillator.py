@@ -49,7 +49,7 @@ def test_period_duty_and_first_edge(tmp_path, raw_writer):
     assert figures["first_edge_us"] == pytest.approx(20, abs=0.1)
     assert figures["period_us"] == pytest.approx(30, abs=0.05)
     assert figures["duty_pct"] == pytest.approx(40, abs=0.5)
-    assert figures["periods"] == 11
+    assert figures["periods"] == 10
     assert figures["idd_na"] == pytest.approx(300, rel=1e-6)
 
 
@@ -57,6 +57,17 @@ def test_period_duty_and_first_edge(tmp_path, raw_writer):
 def test_duty_reads_which_level_is_longer(tmp_path, raw_writer, high, duty):
     figures = run(tmp_path, raw_writer, "osc.raw", oscillator.osc, osc_record(high=high))
     assert figures["duty_pct"] == pytest.approx(duty, abs=0.5)
+
+
+def test_first_period_is_left_out(tmp_path, raw_writer):
+    record = osc_record()
+    t = record["time"]
+    # the first period lasts 40 us: FOUT rises at 60 us and again at 100 us
+    late = square(t, 100 * US, 30 * US, 15 * US)
+    record["v(fout)"] = np.where(t < 100 * US, square(t, 60 * US, 40 * US, 20 * US), late)
+    figures = run(tmp_path, raw_writer, "osc.raw", oscillator.osc, record)
+    assert figures["first_edge_us"] == pytest.approx(20, abs=0.1)
+    assert figures["period_us"] == pytest.approx(30, abs=0.05)
 
 
 def test_edges_before_release_are_not_counted(tmp_path, raw_writer):
@@ -74,7 +85,7 @@ def test_latched_output_has_no_period(tmp_path, raw_writer):
     report = oscillator.osc(tmp_path)
     assert report.figures["periods"] == 0
     assert "period_us" not in report.figures and "duty_pct" not in report.figures
-    assert any("no whole period" in note for note in report.notes)
+    assert any("no whole period after the first" in note for note in report.notes)
 
 
 def test_output_that_never_rises_has_no_first_edge(tmp_path, raw_writer):
@@ -89,7 +100,8 @@ def test_chatter_fails(tmp_path, raw_writer, level):
     record = osc_record()
     t = record["time"]
     # a glitch inside the high phase (to 0 V) or inside the low phase (to VDD)
-    at = 65 * US if level == 0.0 else 80 * US
+    # of the second period
+    at = 95 * US if level == 0.0 else 110 * US
     glitch = (t > at) & (t < at + 0.5 * US)
     record["v(fout)"] = np.where(glitch, level, record["v(fout)"])
     with pytest.raises(PostError, match="chatters"):

@@ -3,9 +3,11 @@ import sys
 
 from unit_schematic import MIM, NFET, PFET, WIRE, schematic
 
-# the IBIAS line's own unit, so that I_P = IBIAS
+# the IBIAS line's own unit; three in series give I_P = IBIAS / 3
 UNIT_N = (1, 8)
 UNIT_P = (1, 8)
+PUMP_UNITS = 3
+BOOST_UNITS = 4
 INV = (0.42, 0.5)
 # switches on CS: L 0.5 for low leakage during PD at ff_hot, and little charge per edge
 SWITCH = (0.42, 0.5)
@@ -18,9 +20,17 @@ def group(title, x, y, rows):
     groups.append((title, x, y, rows))
 
 
+def stack(prefix, top, bottom, count, reason):
+    """Units in series from top to bottom, gates on IBIAS."""
+    nets = [top] + [f"{prefix}{i}" for i in range(1, count)] + [bottom]
+    return [(f"M{prefix}{i + 1}", NFET, (nets[i], "IBIAS", nets[i + 1], "VSS"), UNIT_N, reason) for i in range(count)]
+
+
+# The comparator's delay grows as the ramp slows, and bends the period against
+# C_S. A third of IBIAS holds that bend to 0.4 % of full scale (design notes).
 group("pump mirrors", 0, 0, [
-    ("MSINK", NFET, ("SINK", "IBIAS", "VSS", "VSS"), UNIT_N, "one IBIAS unit: I_P = IBIAS"),
-    ("MREF", NFET, ("PGATE", "IBIAS", "VSS", "VSS"), UNIT_N, "one IBIAS unit into the pfet diode"),
+    *stack("SINK", "SINK", "VSS", PUMP_UNITS, "3 IBIAS units in series: I_P = IBIAS / 3 sunk"),
+    *stack("REF", "PGATE", "VSS", PUMP_UNITS, "3 IBIAS units in series into the pfet diode"),
     ("MPDIODE", PFET, ("PGATE", "PGATE", "VDD", "VDD"), UNIT_P, "W/L 1/8: long diode, 1:1"),
     ("MSOURCE", PFET, ("SOURCE", "PGATE", "VDD", "VDD"), UNIT_P, "as the diode: I_P sourced"),
     ("MPOFF", PFET, ("PGATE", "PD_B", "VDD", "VDD"), (0.42, 1), "PD: pfet mirror gate to VDD, L 1"),
@@ -54,7 +64,21 @@ group("CS tie", 2100, 0, [
     ("MTGN", NFET, ("CS", "TIE", "INM", "VSS"), (4, 0.15), "W/L 4/0.15: under 10 kOhm near INM at ss_cold, so 100 pF settles well inside the hold"),
     ("MTGP", PFET, ("CS", "TIE_B", "INM", "VDD"), (4, 0.15), "pfet half of the tie, as the nfet"),
 ])
-group("wire loads", 2800, 0, [
+# The first ramp runs from INM to V_H at 5 I_P, so that the first edge comes
+# soon after release at 100 pF. FIRST is set while CS is tied and cleared by
+# the first rising edge of OUT.
+group("first ramp", 2800, 0, [
+    *[(f"MBOOST{i}", PFET, ("BOOST", "PGATE", "VDD", "VDD"), UNIT_P, "4 diode units: 4 I_P more on the first ramp")
+      for i in range(1, BOOST_UNITS + 1)],
+    ("MBCS", PFET, ("CS", "FIRST_B", "BOOST", "VDD"), SWITCH, "boost into CS while FIRST high"),
+    ("MFSET", PFET, ("FIRST", "TIE_B", "VDD", "VDD"), (0.42, 0.15), "sets FIRST while CS is tied, over the keeper"),
+    ("MFCLR", NFET, ("FIRST", "OUT", "VSS", "VSS"), (0.42, 0.15), "clears FIRST at the first rise of OUT, over the keeper"),
+    ("MFIP", PFET, ("FIRST_B", "FIRST", "VDD", "VDD"), INV, "FIRST to FIRST_B"),
+    ("MFIN", NFET, ("FIRST_B", "FIRST", "VSS", "VSS"), INV, "FIRST to FIRST_B"),
+    ("MFKP", PFET, ("FIRST", "FIRST_B", "VDD", "VDD"), (0.42, 4), "weak keeper, L 4"),
+    ("MFKN", NFET, ("FIRST", "FIRST_B", "VSS", "VSS"), (0.42, 4), "weak keeper, L 4"),
+])
+group("wire loads", 3500, 0, [
     ("CWCS", WIRE, ("CS", "VSS"), "5f", "estimated wire load"),
     ("CWSINK", WIRE, ("SINK", "VSS"), "2f", "estimated wire load"),
     ("CWSOURCE", WIRE, ("SOURCE", "VSS"), "2f", "estimated wire load"),

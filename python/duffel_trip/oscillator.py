@@ -29,10 +29,12 @@ class Cycles(NamedTuple):
 
 
 def cycles(t, fout, pd, level) -> Cycles:
-    """Whole periods of FOUT from its first rising edge after PD release.
+    """Whole periods of FOUT after its first one, from PD release.
 
-    Each period runs from one rising edge to the next; its high time is from
-    that rising edge to the falling edge between them.
+    The first period is left out, because the first ramp runs at a higher
+    current and overshoots V_H further. Each period runs from one rising edge
+    to the next; its high time is from that rising edge to the falling edge
+    between them.
     """
     release = release_time(t, pd)
     later = t > release
@@ -43,7 +45,8 @@ def cycles(t, fout, pd, level) -> Cycles:
         return Cycles(float("nan"), np.array([]), np.array([]), float("nan"), float("nan"))
 
     periods, highs = [], []
-    for start, stop in zip(rises[:-1], rises[1:]):
+    counted = rises[1:]
+    for start, stop in zip(counted[:-1], counted[1:]):
         inside = falls[(falls > start) & (falls < stop)]
         if len(inside) != 1:
             raise PostError(f"{len(inside)} falling edges between rises at {start * 1e6:.4g} and {stop * 1e6:.4g} us")
@@ -52,7 +55,7 @@ def cycles(t, fout, pd, level) -> Cycles:
     if periods and min(periods) < CHATTER * float(np.median(periods)):
         raise PostError(f"a period of {min(periods) * 1e6:.4g} us against a median of "
                         f"{float(np.median(periods)) * 1e6:.4g} us: FOUT chatters")
-    return Cycles(float(rises[0] - release), np.array(periods), np.array(highs), float(rises[0]), float(rises[-1]))
+    return Cycles(float(rises[0] - release), np.array(periods), np.array(highs), float(counted[0]) if len(counted) else float("nan"), float(rises[-1]))
 
 
 def mean_over(t, y, start, stop) -> float:
@@ -77,7 +80,7 @@ def mean_period(path) -> float:
     wave = load(path, PERIOD_VECTORS)
     found = cycles(wave["time"], wave["fout"], wave["pd"], supply_of(wave) / 2)
     if len(found.periods) == 0:
-        raise PostError(f"{path}: no whole period of FOUT after PD release")
+        raise PostError(f"{path}: no whole period of FOUT after the first one")
     return float(np.mean(found.periods))
 
 
@@ -107,7 +110,7 @@ def osc(folder) -> Report:
         report.add("duty_pct", 100 * float(np.sum(found.highs) / np.sum(found.periods)))
         report.add("idd_na", -1e9 * mean_over(t, wave["i(vdd)"], found.start, found.stop))
     else:
-        report.notes.append("osc: no whole period after the first rising edge")
+        report.notes.append("osc: no whole period after the first one")
     return report
 
 
