@@ -128,7 +128,11 @@ nodecap: netlist layout venv
 # characterisation sweeps outside CI, each one signoff sim run read into a CSV
 TEMPERATURES := 0,10,20,27,30,40,50,60,70
 SWEEPS := hyst_temperature hyst_threshold delay_overdrive supply_voltage supply_temperature \
-  powerdown_temperature wakeup offset_30 offset_200
+  powerdown_temperature wakeup offset_30 offset_200 cf_period cf_period_model ramp_delay
+CF_CONFIG := signoff/duffel_trip_cf.toml
+CF_MODEL_CONFIG := records/duffel_trip_cf_model.toml
+CF_CAPACITORS := 5,10,22,47,100
+RAMP_RATES := 0.25,0.5,1,2,5
 SWEEP_hyst_temperature := hyst --corner tt --at vth=0.9 --at temp=$(TEMPERATURES) --samples 0
 SWEEP_hyst_threshold := hyst --corner tt --at vth=0.7,0.75,0.8,0.85,0.9,0.95,1.0,1.05,1.1 --samples 0
 SWEEP_delay_overdrive := delay --corner tt,ss_cold,ff_hot --at vth=0.9 \
@@ -139,8 +143,16 @@ SWEEP_powerdown_temperature := pd --corner tt,ff_hot --at vdd=1.98 --at temp=$(T
 SWEEP_wakeup := wakeup --corner tt,ss_cold,ff_hot --at vth=0.7,0.9,1.1
 SWEEP_offset_30 := hyst --corner tt --samples 30
 SWEEP_offset_200 := hyst --corner tt --samples 200
+SWEEP_cf_period := osc --corner tt,ss_cold,ff_hot --at cs=$(CF_CAPACITORS) --samples 0
+SWEEP_cf_period_model := model_osc --corner tt --at cs=$(CF_CAPACITORS) --samples 0
+SWEEP_ramp_delay := ramp_delay --corner tt,ss_cold,ff_hot --at vth=0.9 --at rate=$(RAMP_RATES) --samples 0
+# configuration of each sweep, $(CONFIG) where none is named
+SWEEP_CONFIG_cf_period := $(CF_CONFIG)
+SWEEP_CONFIG_cf_period_model := $(CF_MODEL_CONFIG)
+SWEEP_CONFIG_ramp_delay := $(CF_CONFIG)
 SWEEP_JOBS ?= 2
-sweep_command = signoff sim $(CONFIG) $(SWEEP_$(1)) -j $(SWEEP_JOBS) --out build/characterise/$(1)
+sweep_config = $(or $(SWEEP_CONFIG_$(1)),$(CONFIG))
+sweep_command = signoff sim $(call sweep_config,$(1)) $(SWEEP_$(1)) -j $(SWEEP_JOBS) --out build/characterise/$(1)
 
 # A failed point is kept in its table as a failed row, so every sweep runs
 # and the target fails at the end.

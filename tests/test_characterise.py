@@ -1,9 +1,12 @@
 import math
+import subprocess
+from pathlib import Path
 
 import pytest
 
 from duffel_trip import characterise
 
+ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/duffel_trip.toml"
 
 DELAY = (f"signoff sim {CONFIG} delay --corner tt,ss_cold --at vth=0.9 "
@@ -196,3 +199,102 @@ def test_sigma_table_refuses_an_empty_run(tmp_path):
     path.write_text("# c\n# n\ncorner,sample,width_mv,centre_mv,status,note\ntt,1,,,failed,no run log\n")
     with pytest.raises(characterise.CharacteriseError):
         characterise.sigma_table([path], "command")
+
+
+# oscillator sweeps
+
+CF = "signoff/duffel_trip_cf.toml"
+OSC = f"signoff sim {CF} osc --corner tt,ss_cold --at cs=5,100 --samples 0 -j 2 --out build/characterise/cf_period"
+OSC_LOG = """\
+osc tt cs=5.0: periods=9, first_edge_us=20.113, period_us=35.527, duty_pct=50.412, idd_na=314.2
+osc tt cs=100.0: periods=5, first_edge_us=117.4, period_us=402.81, duty_pct=49.93, idd_na=315.3
+osc ss_cold cs=5.0: periods=0, first_edge_us=24.8, idd_na=0
+Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, dt_osc; runs in build/characterise/cf_period/spec
+"""
+RAMP = (f"signoff sim {CF} ramp_delay --corner tt --at vth=0.9 --at rate=0.25,5 --samples 0 -j 2 "
+        "--out build/characterise/ramp_delay")
+RAMP_LOG = """\
+ramp_delay tt rate=0.25 vth=0.9: vdd_end=1.8, t_h=0.00026544..0.000524, vh_mv=23.244, vl_mv=-23.291, \
+rise_us=6.1712, fall_us=6.1856, rise_overshoot_mv=1.5311, fall_overshoot_mv=1.5514, \
+rise_slope_mv_us=0.2481, fall_slope_mv_us=0.2508
+ramp_delay tt rate=5.0 vth=0.9: ngspice: exit code 1; see build/characterise/ramp_delay/spec/run.log
+Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, dt_osc; runs in build/characterise/ramp_delay/spec
+"""
+
+
+def test_oscillator_periods_are_read():
+    points = points_by_place(characterise.parse_command(OSC), OSC_LOG)
+    small = points[("tt", (("cs", 5.0),))]
+    large = points[("tt", (("cs", 100.0),))]
+    assert not small.failed and not large.failed
+    assert small.figures["period_us"] == 35.527
+    assert large.figures["period_us"] == 402.81
+    assert large.figures["periods"] == 5
+    assert small.figures["duty_pct"] == 50.412
+
+
+def test_oscillator_without_a_whole_period_fails():
+    points = points_by_place(characterise.parse_command(OSC), OSC_LOG)
+    assert points[("ss_cold", (("cs", 5.0),))].failure == "period_us not printed; duty_pct not printed"
+    assert points[("ss_cold", (("cs", 100.0),))].failure == "no result printed"
+
+
+def test_ramp_delay_figures_and_failed_run():
+    sweep = characterise.parse_command(RAMP)
+    assert sweep.at == {"vth": [0.9], "rate": [0.25, 5.0]}
+    points = points_by_place(sweep, RAMP_LOG)
+    slow = points[("tt", (("rate", 0.25), ("vth", 0.9)))]
+    assert not slow.failed
+    assert (slow.figures["rise_us"], slow.figures["fall_us"]) == (6.1712, 6.1856)
+    assert slow.figures["vl_mv"] == -23.291
+    assert slow.figures["fall_slope_mv_us"] == 0.2508
+    fast = points[("tt", (("rate", 5.0), ("vth", 0.9)))]
+    assert fast.failed and fast.failure.startswith("ngspice: exit code 1")
+
+
+def make_table(tmp_path, monkeypatch, capsys, command, log):
+    monkeypatch.chdir(ROOT)
+    path = tmp_path / "sweep.log"
+    path.write_text(log)
+    status = characterise.main(["run", "--command", command, "--log", str(path)])
+    return status, capsys.readouterr().out.splitlines()
+
+
+def test_ramp_delay_table_names_the_comparator_cells_alone(tmp_path, monkeypatch, capsys):
+    status, lines = make_table(tmp_path, monkeypatch, capsys, RAMP, RAMP_LOG)
+    assert status == 1
+    assert lines[1].startswith("# extracted dt_bias, extracted dt_core; signoff sim exit status unknown")
+    assert lines[2] == ("corner,rate,vth,vh_mv,vl_mv,rise_us,fall_us,rise_overshoot_mv,fall_overshoot_mv,"
+                        "rise_slope_mv_us,fall_slope_mv_us,status,note")
+
+
+def test_oscillator_table_names_the_pump_schematic(tmp_path, monkeypatch, capsys):
+    _, lines = make_table(tmp_path, monkeypatch, capsys, OSC, OSC_LOG)
+    assert lines[1].startswith("# extracted dt_bias, extracted dt_core, dt_osc schematic;")
+    assert lines[3] == "tt,5,35.527,50.412,20.113,9,314.2,ok,"
+
+
+def test_model_oscillator_table_names_the_model(tmp_path, monkeypatch, capsys):
+    command = ("signoff sim records/duffel_trip_cf_model.toml model_osc --corner tt --at cs=22 --samples 0 "
+               "-j 2 --out build/characterise/cf_period_model")
+    log = "model_osc tt cs=22.0: periods=6, first_edge_us=30.1, period_us=91.3, duty_pct=50.01, idd_na=264.2\n"
+    status, lines = make_table(tmp_path, monkeypatch, capsys, command, log)
+    assert status == 0
+    assert lines[1].startswith("# duffel_trip_va model (fit at tt) with an ideal pump;")
+    assert lines[2] == "corner,cs,period_us,duty_pct,first_edge_us,periods,status,note"
+    assert lines[3] == "tt,22,91.3,50.01,30.1,6,ok,"
+
+
+@pytest.mark.parametrize("sweep, config", [
+    ("cf_period", "signoff/duffel_trip_cf.toml osc"),
+    ("ramp_delay", "signoff/duffel_trip_cf.toml ramp_delay"),
+    ("cf_period_model", "records/duffel_trip_cf_model.toml model_osc"),
+    ("hyst_threshold", "signoff/duffel_trip.toml hyst"),
+    ("offset_30", "signoff/duffel_trip.toml hyst"),
+])
+def test_each_sweep_runs_on_its_own_configuration(sweep, config):
+    result = subprocess.run(["make", "-n", f"sweep-{sweep}"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    commands = [line for line in result.stdout.splitlines() if line.startswith("signoff sim")]
+    assert len(commands) == 1
+    assert commands[0].startswith(f"signoff sim {config} --corner ")

@@ -24,7 +24,17 @@ FIGURES = {
     "iq": ["idd_low_na", "idd_high_na", "idd_na"],
     "pd": ["ipd_na"],
     "wakeup": ["wake_us", "pd_entry_us"],
+    "osc": ["period_us", "duty_pct", "first_edge_us", "periods", "idd_na"],
+    "model_osc": ["period_us", "duty_pct", "first_edge_us", "periods"],
+    "ramp_delay": ["vh_mv", "vl_mv", "rise_us", "fall_us", "rise_overshoot_mv", "fall_overshoot_mv",
+                   "rise_slope_mv_us", "fall_slope_mv_us"],
 }
+
+# ramp_delay drives the comparator macro alone, although its configuration lists dt_osc
+BENCH_CELLS = {"ramp_delay": ["dt_bias", "dt_core"]}
+
+# benches that simulate no listed cell
+BENCH_VIEWS = {"model_osc": "duffel_trip_va model (fit at tt) with an ideal pump"}
 
 # The decks print these values when OUT never switched, so that their rows fail.
 NOT_MEASURED = {
@@ -314,6 +324,7 @@ def main(argv=None) -> int:
     cells = []
     for data in load_config(root / sweep.config, root):
         cells += data.get("library", {}).get("cells", [])
+    cells = BENCH_CELLS.get(sweep.bench, cells)
 
     text = arguments.log.read_text(errors="replace") if arguments.log.is_file() else None
     exit_status = "unknown"
@@ -324,7 +335,8 @@ def main(argv=None) -> int:
         points = sample_points(sweep, root)
     else:
         points = sweep_points(sweep, text)
-    sys.stdout.write(table(sweep, points, arguments.command, netlist_words(text, cells), exit_status))
+    netlists = BENCH_VIEWS.get(sweep.bench) or netlist_words(text, cells)
+    sys.stdout.write(table(sweep, points, arguments.command, netlists, exit_status))
 
     failed = [point for point in points if point.failed]
     for point in failed:
