@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import statistics
 import sys
 import textwrap
@@ -17,7 +18,9 @@ from .characterise import ideal_width_mv, ideality, read_table
 matplotlib.use("Agg")
 
 CORNER_STYLE = {"tt": ("tab:blue", "o"), "ss_cold": ("tab:orange", "s"), "ff_hot": ("tab:red", "^")}
+MODEL_STYLE = ("k", "D")
 DELAY_LIMIT_US = 5
+LINEARITY_BUDGET_PF = 0.5
 
 
 class Table:
@@ -38,12 +41,22 @@ class Table:
         return list(dict.fromkeys(row["corner"] for row in self.rows))
 
 
-def footnote(figure, tables: list[Table], note: str = "") -> None:
+def footnote_text(tables: list[Table], note: str = "") -> list[str]:
     lines = textwrap.wrap(note, width=110)
     for table in tables:
         left_out = f" ({table.failed} failed points left out)" if table.failed else ""
         lines += textwrap.wrap(f"{table.name}: {table.command}{left_out}", width=110)
-    lines.append(f"Simulated with the {tables[0].netlists.replace(', ', ' and the ')}, plotted by make plots.")
+    views = list(dict.fromkeys(table.netlists for table in tables))
+    if len(views) == 1:
+        lines.append(f"Simulated with the {views[0].replace(', ', ' and the ')}, plotted by make plots.")
+    else:
+        sources = "; ".join(f"{table.name} with the {table.netlists.replace(', ', ' and the ')}" for table in tables)
+        lines += textwrap.wrap(f"Simulated {sources}, plotted by make plots.", width=110)
+    return lines
+
+
+def footnote(figure, tables: list[Table], note: str = "") -> None:
+    lines = footnote_text(tables, note)
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=6, va="bottom", ha="left", color="0.3")
 
 
@@ -54,8 +67,7 @@ def save(figure, path: Path, lines: int) -> None:
 
 
 def footnote_lines(tables: list[Table], note: str = "") -> int:
-    lines = sum(len(textwrap.wrap(f"{table.name}: {table.command}", width=110)) for table in tables)
-    return lines + len(textwrap.wrap(note, width=110)) + 1
+    return len(footnote_text(tables, note))
 
 
 def centre_axis(axes, values: list[float]) -> None:
@@ -182,6 +194,94 @@ def offset_histogram(large: Table, small: Table, path: Path) -> None:
     save(figure, path, footnote_lines([large, small]))
 
 
+def line_error_pf(capacitances: list[float], periods: list[float]) -> list[float]:
+    """C_S read from each period by the line through the end points of the sweep, less the true C_S."""
+    if len(capacitances) != len(periods) or len(capacitances) < 3:
+        raise ValueError(f"{len(capacitances)} capacitors and {len(periods)} periods give no line to read by")
+    pairs = sorted(zip(capacitances, periods))
+    (c_low, t_low), (c_high, t_high) = pairs[0], pairs[-1]
+    if not t_high > t_low:
+        raise ValueError(f"the period does not grow from {c_low:g} to {c_high:g} pF")
+    scale = (c_high - c_low) / (t_high - t_low)
+    return [c_low + (period - t_low) * scale - capacitance for capacitance, period in zip(capacitances, periods)]
+
+
+def power_law_exponent(rates: list[float], delays: list[float]) -> float:
+    """Exponent p of delay = a rate^p, fitted by least squares on log axes."""
+    if len(rates) != len(delays) or len(rates) < 2:
+        raise ValueError(f"{len(rates)} rates and {len(delays)} delays give no fit")
+    if min(rates) <= 0 or min(delays) <= 0:
+        raise ValueError("a rate or delay is not positive")
+    xs = [math.log(rate) for rate in rates]
+    ys = [math.log(delay) for delay in delays]
+    x_mean, y_mean = statistics.mean(xs), statistics.mean(ys)
+    spread = sum((x - x_mean) ** 2 for x in xs)
+    if spread == 0:
+        raise ValueError("every rate is the same")
+    return sum((x - x_mean) * (y - y_mean) for x, y in zip(xs, ys)) / spread
+
+
+def cf_period(transistors: Table, model: Table, path: Path) -> None:
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.6), sharex=True,
+                                          gridspec_kw={"height_ratios": [2, 1]})
+    curves = [(transistors, corner, *CORNER_STYLE.get(corner, ("k", "x")), "-", corner)
+              for corner in transistors.corners()]
+    curves += [(model, corner, *MODEL_STYLE, "--", f"model, ideal pump, {corner}") for corner in model.corners()]
+    for table, corner, colour, marker, line, label in curves:
+        capacitances = table.column("cs", corner)
+        periods = table.column("period_us", corner)
+        upper.plot(capacitances, periods, marker=marker, color=colour, linestyle=line, label=label)
+        lower.plot(capacitances, line_error_pf(capacitances, periods), marker=marker, color=colour,
+                   linestyle=line)
+    for limit in (-LINEARITY_BUDGET_PF, LINEARITY_BUDGET_PF):
+        lower.axhline(limit, color="k", linewidth=0.8, linestyle=":")
+    upper.set_ylabel("period (us)")
+    upper.set_title("C-to-F oscillator, period against C_S, INM = 0.9 V")
+    upper.legend(fontsize=8)
+    upper.grid(alpha=0.3)
+    lower.set_ylabel("C_S read - C_S (pF)")
+    lower.set_xlabel("sensor capacitance C_S (pF)")
+    lower.grid(alpha=0.3)
+    note = ("Lower panel: C_S read from T by the line through T at the smallest and largest C_S of each curve, "
+            f"against the linearity budget of {LINEARITY_BUDGET_PF:g} pF.")
+    footnote(figure, [transistors, model], note)
+    save(figure, path, footnote_lines([transistors, model], note))
+
+
+def ramp_delay(table: Table, path: Path) -> None:
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 4.2), sharex=True)
+    for corner in table.corners():
+        colour, marker = CORNER_STYLE.get(corner, ("k", "x"))
+        rates = table.column("rate", corner)
+        for edge, line, fill in (("rise", "-", None), ("fall", "--", "none")):
+            delays = table.column(f"{edge}_us", corner)
+            exponent = power_law_exponent(rates, delays)
+            left.plot(rates, delays, marker=marker, color=colour, linestyle=line, mfc=fill,
+                      label=f"{corner} {edge}, rate^{exponent:.2f}")
+            right.plot(rates, table.column(f"{edge}_overshoot_mv", corner), marker=marker, color=colour,
+                       linestyle=line, mfc=fill)
+    for axes in (left, right):
+        axes.set_xscale("log")
+        axes.set_yscale("log")
+        axes.set_xticks([0.25, 0.5, 1, 2, 5])
+        axes.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+        axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+        axes.yaxis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1, 2, 3, 4, 5, 6, 8)))
+        axes.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+        axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+        axes.set_xlabel("ramp rate at INP (mV/us)")
+        axes.grid(alpha=0.3, which="both")
+    left.set_ylabel("delay to OUT at VDD/2 (us)")
+    right.set_ylabel("overshoot past the threshold (mV)")
+    left.legend(fontsize=6.5)
+    figure.suptitle("Comparator delay against ramp rate, INM = 0.9 V")
+    note = ("INP ramps at the rate through 1 MOhm into 10 pF, and the delay runs from INP crossing the static "
+            "threshold (read at 0.01 mV/us, 2 us before OUT switches) to OUT at VDD/2. The overshoot is the "
+            "slope at the node times the delay.")
+    footnote(figure, [table], note)
+    save(figure, path, footnote_lines([table], note))
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", type=Path, default=Path("doc/characterisation"))
@@ -198,6 +298,8 @@ def main(argv=None) -> int:
     supply_current(table("supply_voltage"), table("supply_temperature"), arguments.out / "supply_current.png")
     powerdown_current(table("powerdown_temperature"), arguments.out / "powerdown_current.png")
     offset_histogram(table("offset_200"), table("offset_30"), arguments.out / "offset_histogram.png")
+    cf_period(table("cf_period"), table("cf_period_model"), arguments.out / "cf_period.png")
+    ramp_delay(table("ramp_delay"), arguments.out / "ramp_delay.png")
     return 0
 
 
