@@ -65,18 +65,21 @@ group("CS tie", 2100, 0, [
     ("MTGP", PFET, ("CS", "TIE_B", "INM", "VDD"), (4, 0.15), "pfet half of the tie, as the nfet"),
 ])
 # The first ramp runs from INM to V_H at 5 I_P, so that the first edge comes
-# soon after release at 100 pF. FIRST is set while CS is tied and cleared by
-# the first rising edge of OUT.
+# soon after release at 100 pF. FIRST is a NOR latch, set while CS is tied and
+# reset by the first rising edge of OUT. A ratioed keeper was flipped by OUT's
+# falling edge (design notes).
 group("first ramp", 2800, 0, [
     *[(f"MBOOST{i}", PFET, ("BOOST", "PGATE", "VDD", "VDD"), UNIT_P, "4 diode units: 4 I_P more on the first ramp")
       for i in range(1, BOOST_UNITS + 1)],
     ("MBCS", PFET, ("CS", "FIRST_B", "BOOST", "VDD"), SWITCH, "boost into CS while FIRST high"),
-    ("MFSET", PFET, ("FIRST", "TIE_B", "VDD", "VDD"), (0.42, 0.15), "sets FIRST while CS is tied, over the keeper"),
-    ("MFCLR", NFET, ("FIRST", "OUT", "VSS", "VSS"), (0.42, 0.15), "clears FIRST at the first rise of OUT, over the keeper"),
-    ("MFIP", PFET, ("FIRST_B", "FIRST", "VDD", "VDD"), INV, "FIRST to FIRST_B"),
-    ("MFIN", NFET, ("FIRST_B", "FIRST", "VSS", "VSS"), INV, "FIRST to FIRST_B"),
-    ("MFKP", PFET, ("FIRST", "FIRST_B", "VDD", "VDD"), (0.42, 4), "weak keeper, L 4"),
-    ("MFKN", NFET, ("FIRST", "FIRST_B", "VSS", "VSS"), (0.42, 4), "weak keeper, L 4"),
+    ("MFP1", PFET, ("FIRST_P", "OUT", "VDD", "VDD"), INV, "FIRST = NOR of OUT and FIRST_B"),
+    ("MFP2", PFET, ("FIRST", "FIRST_B", "FIRST_P", "VDD"), INV, "FIRST = NOR of OUT and FIRST_B"),
+    ("MFN1", NFET, ("FIRST", "OUT", "VSS", "VSS"), INV, "FIRST = NOR of OUT and FIRST_B"),
+    ("MFN2", NFET, ("FIRST", "FIRST_B", "VSS", "VSS"), INV, "FIRST = NOR of OUT and FIRST_B"),
+    ("MGP1", PFET, ("FIRST_BP", "TIE", "VDD", "VDD"), INV, "FIRST_B = NOR of TIE and FIRST"),
+    ("MGP2", PFET, ("FIRST_B", "FIRST", "FIRST_BP", "VDD"), INV, "FIRST_B = NOR of TIE and FIRST"),
+    ("MGN1", NFET, ("FIRST_B", "TIE", "VSS", "VSS"), INV, "FIRST_B = NOR of TIE and FIRST"),
+    ("MGN2", NFET, ("FIRST_B", "FIRST", "VSS", "VSS"), INV, "FIRST_B = NOR of TIE and FIRST"),
 ])
 group("wire loads", 3500, 0, [
     ("CWCS", WIRE, ("CS", "VSS"), "5f", "estimated wire load"),
