@@ -206,8 +206,10 @@ def test_sigma_table_refuses_an_empty_run(tmp_path):
 CF = "signoff/duffel_trip_cf.toml"
 OSC = f"signoff sim {CF} osc --corner tt,ss_cold --at cs=5,100 --samples 0 -j 2 --out build/characterise/cf_period"
 OSC_LOG = """\
-osc tt cs=5.0: periods=9, first_edge_us=20.113, period_us=35.527, duty_pct=50.412, idd_na=314.2
-osc tt cs=100.0: periods=5, first_edge_us=117.4, period_us=402.81, duty_pct=49.93, idd_na=315.3
+osc tt cs=5.0: periods=9, first_edge_us=20.113, period_us=35.527, duty_pct=50.412, idd_na=314.2, \
+swing_mv=59.9, rate_up_mv_us=1.7, rate_down_mv_us=1.72
+osc tt cs=100.0: periods=5, first_edge_us=117.4, period_us=402.81, duty_pct=49.93, idd_na=315.3, \
+swing_mv=47.9, rate_up_mv_us=0.085, rate_down_mv_us=0.086
 osc ss_cold cs=5.0: periods=0, first_edge_us=24.8, idd_na=0
 Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, dt_osc; runs in build/characterise/cf_period/spec
 """
@@ -235,7 +237,9 @@ def test_oscillator_periods_are_read():
 
 def test_oscillator_without_a_whole_period_fails():
     points = points_by_place(characterise.parse_command(OSC), OSC_LOG)
-    assert points[("ss_cold", (("cs", 5.0),))].failure == "period_us not printed; duty_pct not printed"
+    assert points[("ss_cold", (("cs", 5.0),))].failure == ("period_us not printed; duty_pct not printed; "
+                                                           "swing_mv not printed; rate_up_mv_us not printed; "
+                                                           "rate_down_mv_us not printed")
     assert points[("ss_cold", (("cs", 100.0),))].failure == "no result printed"
 
 
@@ -271,18 +275,20 @@ def test_ramp_delay_table_names_the_comparator_cells_alone(tmp_path, monkeypatch
 def test_oscillator_table_names_the_pump_schematic(tmp_path, monkeypatch, capsys):
     _, lines = make_table(tmp_path, monkeypatch, capsys, OSC, OSC_LOG)
     assert lines[1].startswith("# extracted dt_bias, extracted dt_core, dt_osc schematic;")
-    assert lines[3] == "tt,5,35.527,50.412,20.113,9,314.2,ok,"
+    assert lines[3] == "tt,5,35.527,50.412,20.113,9,314.2,59.9,1.7,1.72,ok,"
 
 
 def test_model_oscillator_table_names_the_model(tmp_path, monkeypatch, capsys):
     command = ("signoff sim records/duffel_trip_cf_model.toml model_osc --corner tt --at cs=22 --samples 0 "
                "-j 2 --out build/characterise/cf_period_model")
-    log = "model_osc tt cs=22.0: periods=6, first_edge_us=30.1, period_us=91.3, duty_pct=50.01, idd_na=264.2\n"
+    log = ("model_osc tt cs=22.0: periods=6, first_edge_us=30.1, period_us=91.3, duty_pct=50.01, idd_na=264.2, "
+           "swing_mv=51.0, rate_up_mv_us=0.38, rate_down_mv_us=0.38\n")
     status, lines = make_table(tmp_path, monkeypatch, capsys, command, log)
     assert status == 0
     assert lines[1].startswith("# duffel_trip_va model (fit at tt) with an ideal pump;")
-    assert lines[2] == "corner,cs,period_us,duty_pct,first_edge_us,periods,status,note"
-    assert lines[3] == "tt,22,91.3,50.01,30.1,6,ok,"
+    assert lines[2] == ("corner,cs,period_us,duty_pct,first_edge_us,periods,swing_mv,rate_up_mv_us,"
+                        "rate_down_mv_us,status,note")
+    assert lines[3] == "tt,22,91.3,50.01,30.1,6,51,0.38,0.38,ok,"
 
 
 @pytest.mark.parametrize("sweep, config", [

@@ -25,12 +25,25 @@ def pd_wave(t, release=40 * US, again=None):
     return pd
 
 
+def triangle(t, fout, low=0.875, high=0.925):
+    """CS that falls while FOUT is high and rises while it is low, turning at each edge."""
+    cs = np.full_like(t, low)
+    edges = np.flatnonzero(np.diff(fout > SUPPLY / 2)) + 1
+    bounds = np.concatenate([[0], edges, [len(t)]])
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        falling = fout[begin] > SUPPLY / 2
+        start, stop = (high, low) if falling else (low, high)
+        cs[begin:end] = np.linspace(start, stop, end - begin)
+    return cs
+
+
 def osc_record(stop=400 * US, start=60 * US, period=30 * US, high=15 * US, idd=300e-9):
     t = np.arange(0, stop, STEP)
+    fout = square(t, start, period, high)
     return {
         "time": t,
-        "v(cs)": 0.9 + 0.0 * t,
-        "v(fout)": square(t, start, period, high),
+        "v(cs)": triangle(t, fout),
+        "v(fout)": fout,
         "v(vdd)": SUPPLY + 0.0 * t,
         "v(pd)": pd_wave(t),
         "i(vdd)": -idd + 0.0 * t,
@@ -51,6 +64,10 @@ def test_period_duty_and_first_edge(tmp_path, raw_writer):
     assert figures["duty_pct"] == pytest.approx(40, abs=0.5)
     assert figures["periods"] == 10
     assert figures["idd_na"] == pytest.approx(300, rel=1e-6)
+    assert figures["swing_mv"] == pytest.approx(50, abs=0.1)
+    # 50 mV in the 18 us low and the 12 us high phase
+    assert figures["rate_up_mv_us"] == pytest.approx(50 / 18, rel=0.01)
+    assert figures["rate_down_mv_us"] == pytest.approx(50 / 12, rel=0.01)
 
 
 @pytest.mark.parametrize("high, duty", [(9 * US, 30), (21 * US, 70)])

@@ -24,8 +24,10 @@ FIGURES = {
     "iq": ["idd_low_na", "idd_high_na", "idd_na"],
     "pd": ["ipd_na"],
     "wakeup": ["wake_us", "pd_entry_us"],
-    "osc": ["period_us", "duty_pct", "first_edge_us", "periods", "idd_na"],
-    "model_osc": ["period_us", "duty_pct", "first_edge_us", "periods"],
+    "osc": ["period_us", "duty_pct", "first_edge_us", "periods", "idd_na", "swing_mv", "rate_up_mv_us",
+            "rate_down_mv_us"],
+    "model_osc": ["period_us", "duty_pct", "first_edge_us", "periods", "swing_mv", "rate_up_mv_us",
+                  "rate_down_mv_us"],
     "ramp_delay": ["vh_mv", "vl_mv", "rise_us", "fall_us", "rise_overshoot_mv", "fall_overshoot_mv",
                    "rise_slope_mv_us", "fall_slope_mv_us"],
 }

@@ -26,6 +26,8 @@ class Cycles(NamedTuple):
     highs: np.ndarray
     start: float
     stop: float
+    rises: np.ndarray
+    falls: np.ndarray
 
 
 def cycles(t, fout, pd, level) -> Cycles:
@@ -42,7 +44,7 @@ def cycles(t, fout, pd, level) -> Cycles:
     rises = found.times[found.senses > 0]
     falls = found.times[found.senses < 0]
     if len(rises) == 0:
-        return Cycles(float("nan"), np.array([]), np.array([]), float("nan"), float("nan"))
+        return Cycles(float("nan"), np.array([]), np.array([]), float("nan"), float("nan"), rises, falls)
 
     periods, highs = [], []
     counted = rises[1:]
@@ -55,7 +57,27 @@ def cycles(t, fout, pd, level) -> Cycles:
     if periods and min(periods) < CHATTER * float(np.median(periods)):
         raise PostError(f"a period of {min(periods) * 1e6:.4g} us against a median of "
                         f"{float(np.median(periods)) * 1e6:.4g} us: FOUT chatters")
-    return Cycles(float(rises[0] - release), np.array(periods), np.array(highs), float(counted[0]) if len(counted) else float("nan"), float(rises[-1]))
+    start = float(counted[0]) if len(counted) else float("nan")
+    return Cycles(float(rises[0] - release), np.array(periods), np.array(highs), start, float(rises[-1]), rises, falls)
+
+
+def ramps(t, cs, found: Cycles):
+    """CS swing, and the slopes of its rising and falling ramps, over the whole periods.
+
+    Each slope is fitted to the middle half of its ramp, away from the turns.
+    """
+    swings, up, down = [], [], []
+    for start, stop in zip(found.rises[1:-1], found.rises[2:]):
+        fall = found.falls[(found.falls > start) & (found.falls < stop)][0]
+        inside = (t >= start) & (t <= stop)
+        swings.append(float(np.max(cs[inside]) - np.min(cs[inside])))
+        for begin, end, slopes in ((start, fall, down), (fall, stop, up)):
+            quarter = (end - begin) / 4
+            middle = (t > begin + quarter) & (t < end - quarter)
+            if np.sum(middle) < 3:
+                raise PostError(f"too few samples on the ramp from {begin * 1e6:.4g} us")
+            slopes.append(float(np.polyfit(t[middle], cs[middle], 1)[0]))
+    return float(np.mean(swings)), float(np.mean(up)), float(np.mean(down))
 
 
 def mean_over(t, y, start, stop) -> float:
@@ -109,6 +131,10 @@ def osc(folder) -> Report:
         report.add("period_us", period * 1e6)
         report.add("duty_pct", 100 * float(np.sum(found.highs) / np.sum(found.periods)))
         report.add("idd_na", -1e9 * mean_over(t, wave["i(vdd)"], found.start, found.stop))
+        swing, up, down = ramps(t, wave["cs"], found)
+        report.add("swing_mv", swing * 1e3)
+        report.add("rate_up_mv_us", up * 1e-3)
+        report.add("rate_down_mv_us", -down * 1e-3)
     else:
         report.notes.append("osc: no whole period after the first one")
     return report
