@@ -14,7 +14,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_BENCHES := func hyst delay iq
 
-.PHONY: all netlist schematics layout layout-plot model sim crossings nodecap characterise plots records test check venv clean
+.PHONY: all netlist schematics layout layout-plot model sim crossings crossings-cf nodecap characterise plots records test check venv clean
 
 all: netlist
 
@@ -96,25 +96,35 @@ sim: netlist layout venv
 	  grep -h -E "^($$bench tt|row )" build/sim/$$bench.log; \
 	done
 
-# shortest block benches at the crossing corners, outside CI
-CROSSINGS := crossings/duffel_trip_crossings.toml
+# shortest block benches at the crossing corners, outside CI: the comparator
+# into doc/crossings.rst, the oscillator into doc/crossings_cf.rst
 CROSSING_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_rc ff_hot_high_rc
+CROSSINGS := crossings/duffel_trip_crossings.toml
 CROSSING_BENCHES := loop biasstart hyst delay cellstart
-CROSSING_SIM := signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 -j 2
+CF_CROSSINGS := crossings/duffel_trip_cf_crossings.toml
+CF_CROSSING_BENCHES := cscap linearity
+
+# $(1) configuration, $(2) benches, $(3) run folder, $(4) document
+define crossings_run
+	rm -rf $(3)
+	mkdir -p $(3)
+	@for corner in $(CROSSING_CORNERS); do \
+	  echo "signoff sim $(1) $(2) --samples 0 -j 2 --corner $$corner"; \
+	  signoff sim $(1) $(2) --samples 0 -j 2 --corner $$corner --out $(3)/$$corner \
+	    > $(3)/$$corner.log 2>&1; \
+	  echo $$? > $(3)/$$corner.rc; \
+	  grep '^row ' $(3)/$$corner.log || tail -n 20 $(3)/$$corner.log; \
+	done
+	$(PYTHON) -m duffel_trip.crossings --config $(1) --runs $(3) --benches "$(2)" \
+	  --command "signoff sim $(1) $(2) --samples 0 -j 2 --corner CORNER --out $(3)/CORNER" \
+	  $(CROSSING_CORNERS) > $(4)
+endef
 
 crossings: netlist layout venv
-	rm -rf build/crossings
-	mkdir -p build/crossings
-	@for corner in $(CROSSING_CORNERS); do \
-	  echo "$(CROSSING_SIM) --corner $$corner"; \
-	  $(CROSSING_SIM) --corner $$corner --out build/crossings/$$corner \
-	    > build/crossings/$$corner.log 2>&1; \
-	  echo $$? > build/crossings/$$corner.rc; \
-	  grep '^row ' build/crossings/$$corner.log || tail -n 20 build/crossings/$$corner.log; \
-	done
-	$(PYTHON) -m duffel_trip.crossings --config $(CROSSINGS) --runs build/crossings \
-	  --benches "$(CROSSING_BENCHES)" --command "$(CROSSING_SIM) --corner CORNER --out build/crossings/CORNER" \
-	  $(CROSSING_CORNERS) > doc/crossings.rst
+	$(call crossings_run,$(CROSSINGS),$(CROSSING_BENCHES),build/crossings,doc/crossings.rst)
+
+crossings-cf: netlist layout venv
+	$(call crossings_run,$(CF_CROSSINGS),$(CF_CROSSING_BENCHES),build/crossings_cf,doc/crossings_cf.rst)
 
 # node capacitance of A and B on the drawn core, outside CI
 NODECAP_SIM := signoff sim $(CONFIG) hyst --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/nodecap/runs
@@ -132,7 +142,7 @@ SWEEPS := hyst_temperature hyst_threshold delay_overdrive supply_voltage supply_
 CF_CONFIG := signoff/duffel_trip_cf.toml
 CF_MODEL_CONFIG := records/duffel_trip_cf_model.toml
 CF_CAPACITORS := 5,10,22,47,100
-RAMP_RATES := 0.25,0.5,1,2,5
+RAMP_RATES := 0.1,0.25,0.5,1,2,5
 SWEEP_hyst_temperature := hyst --corner tt --at vth=0.9 --at temp=$(TEMPERATURES) --samples 0
 SWEEP_hyst_threshold := hyst --corner tt --at vth=0.7,0.75,0.8,0.85,0.9,0.95,1.0,1.05,1.1 --samples 0
 SWEEP_delay_overdrive := delay --corner tt,ss_cold,ff_hot --at vth=0.9 \
@@ -143,7 +153,7 @@ SWEEP_powerdown_temperature := pd --corner tt,ff_hot --at vdd=1.98 --at temp=$(T
 SWEEP_wakeup := wakeup --corner tt,ss_cold,ff_hot --at vth=0.7,0.9,1.1
 SWEEP_offset_30 := hyst --corner tt --samples 30
 SWEEP_offset_200 := hyst --corner tt --samples 200
-SWEEP_cf_period := osc --corner tt,ss_cold,ff_hot --at cs=$(CF_CAPACITORS) --samples 0
+SWEEP_cf_period := osc --corner tt,ss_cold,ff_hot --at cs=$(CF_CAPACITORS) --at vth=0.9 --at preset=0 --at whole=2 --samples 0
 SWEEP_cf_period_model := model_osc --corner tt --at cs=$(CF_CAPACITORS) --samples 0
 SWEEP_ramp_delay := ramp_delay --corner tt,ss_cold,ff_hot --at vth=0.9 --at rate=$(RAMP_RATES) --samples 0
 # configuration of each sweep, $(CONFIG) where none is named

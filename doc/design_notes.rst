@@ -492,6 +492,81 @@ little to spare (1.985 us and 298.2 nA). A 100-sample run at ss_cold of the
 same build gives a mean of 42.38 mV, a sigma of 3.23 mV and mean - 3 sigma
 of 32.68 mV, so the margin there is nearer 2.7 mV than 3.2 mV.
 
+C-to-F oscillator (dt_osc)
+--------------------------
+
+duffel_trip_cf reuses dt_bias and dt_core as they are and adds the pump
+leaf dt_osc. Three IBIAS units in series sink I_P = IBIAS / 3 (about 8.4 nA
+at tt), and three more feed a 1/8 pfet diode whose mirror sources the same
+current. Each current is steered by OUT into CS or into a rail (the sink
+from VDD, the source into VSS), so both mirrors keep running across the
+edges. A copy of dt_core's hold, discharged at half its rate, ties CS to
+INM through a transmission gate after PD release, so the first ramp starts
+at the window's centre whatever CS held, and lets go a few microseconds
+after the cell's own hold. A NOR latch FIRST, set while CS is tied and
+reset by the first rising edge of OUT, adds four more pfet units to the
+first ramp. Every figure below is from ``signoff sim
+signoff/duffel_trip_cf.toml`` with dt_bias and dt_core extracted and dt_osc
+from its schematic. The figures of the tie and of FIRST come from a scratch
+copy of the osc deck that also saved inner nodes, which is not committed.
+
+Failures met:
+
+* **Tie too weak at ss_cold.** With a 1/0.5 um transmission gate, CS
+  reached only 0.835 V of INM's 0.9 V by the end of the hold at ss_cold,
+  with 100 pF preset to 0 V, and the first edge came 436 us after release.
+  From VDD, CS was still above V_H when the cell let go, and OUT rose at the
+  wake. Both halves are now 4/0.15 um, and CS settles within about 5 mV of
+  INM at ss_cold and within 1 mV at tt and ff_hot.
+* **Linearity.** With I_P = IBIAS the line through T(5 pF) and T(100 pF)
+  read 22 and 47 pF about 0.9 pF high at every corner, against 0.5 pF. The
+  comparator's delay at the ramp's own rate is 2.8 to 6.2 us
+  (``doc/characterisation/ramp_delay.csv``), twice the plan's estimate, and
+  it grows as the ramp slows, so the delay term 2 (t_r + t_f) bends T
+  against C_S. The error in pF goes about as I_P^0.75, so the pump current
+  was lowered. A third of IBIAS needs a faster first ramp, or the first edge
+  at 100 pF misses its 200 us, hence the FIRST latch. The attempts, all
+  recorded on the linearity bench:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - I_P
+       - First ramp
+       - linearity, worst (% of 100 pF)
+       - first_edge at 100 pF, worst
+     * - IBIAS (25 nA at tt)
+       - I_P
+       - 0.91 (ff_hot), 0.90 (ss_cold), 0.91 (tt)
+       - 151 us (ss_cold, widened tie)
+     * - IBIAS / 2
+       - I_P
+       - 0.54 (tt, one run)
+       - not run with the widened tie; half a window's ramp alone is
+         about 190 us at ss_cold
+     * - IBIAS / 3 (kept)
+       - 5 I_P until the first edge
+       - 0.42 (ff_hot)
+       - 103 us (ss_cold)
+
+* **Trapezoidal ringing flipped FIRST.** FIRST was first a set/reset pair
+  of switches over a weak keeper. At ff_hot, 100 pF, the trapezoidal rule
+  rang at an OUT edge, FIRST flipped for 5 us and the boost put 2.4 mV on
+  CS, so one charging ramp was 21 us short of the others (473 against
+  494 us). The oscillator's decks now use
+  Gear integration, as biasstart, loop and pd_wake do.
+* **Ratioed latch flipped under Gear.** At ff_hot, 47 pF, FIRST then set
+  within one time step at a falling edge of OUT, and the boosted ramp cut a
+  period from 478 to 50 us, so the linearity read 4.05 %. With a 10 ns
+  maximum step the same latch held, so the flip was the simulator's, but a
+  latch that flips at the step that CI uses is not signed off. FIRST is now
+  a static NOR latch with no ratioed fight, and holds at every corner and
+  capacitor at the default step.
+* **First period.** The boosted first ramp overshoots V_H further, so the
+  first period after the first rising edge is longer than the rest (about
+  7 us at 5 pF). The oscillator's measurement leaves it out, and the host
+  should too.
+
 Crossings outside CI
 --------------------
 

@@ -230,9 +230,9 @@ Fourth review
 
 The fourth review read the plan for the whole macro drawn and for the
 capacitance-to-frequency oscillator against the built netlists, benches and
-configurations and the sign-off tool's behaviour. It simulated nothing. The
-oscillator is not built yet, so R10, R11 and m13 stand in
-``signoff/pending`` with it.
+configurations and the sign-off tool's behaviour. It simulated nothing. R10,
+R11 and m13 are held by rows of ``signoff/duffel_trip_cf.toml``, where dt_osc
+is simulated from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -262,15 +262,20 @@ oscillator is not built yet, so R10, R11 and m13 stand in
        window and the pump current each spread by several percent.
      - serious
      - The oscillator's row holds the ratio T(100 pF) / T(10 pF) within
-       each sample.
-     - not built yet (``duffel_trip_cf`` in ``signoff/pending``)
+       each sample. The host reads C_S against one or two reference
+       capacitors (datasheet, duffel_trip_cf).
+     - own row ``ratio_spread`` (30 samples at tt, sigma / mean 0.97 %
+       against 1.5 %)
    * - R11
      - A first period within 300 us at 100 pF is shorter than one period,
        and CS may start at 0 V after a long power-down.
      - serious
      - CS is tied to INM while the cell is held after release, and the row
-       is PD release to the first rising edge at 200 us.
-     - not built yet (``duffel_trip_cf`` in ``signoff/pending``)
+       is PD release to the first rising edge at 200 us. With I_P lowered
+       to IBIAS / 3 for the linearity (m13), the first ramp runs at 5 I_P
+       until the first edge.
+     - own row ``first_edge`` at every corner, CS at 0 V and at VDD at
+       release (103 us worst, ss_cold)
    * - R12
      - Once dt_bias is extracted its devices are renumbered, so the six
        ``@m`` probes of biasstart void every bias_startup run, and
@@ -288,5 +293,10 @@ oscillator is not built yet, so R10, R11 and m13 stand in
      - The oscillator's period counted each comparator delay once, though
        it is paid twice.
      - minor
-     - Formula corrected, linearity row set in full scale.
-     - not built yet (``duffel_trip_cf`` in ``signoff/pending``)
+     - Formula corrected, linearity row set in full scale. The measured
+       delays (2.8 to 6.2 us over 5 to 0.25 mV/us) were twice the estimate,
+       and I_P = IBIAS read 0.91 % of full scale, so I_P is IBIAS / 3
+       (design notes, C-to-F oscillator).
+     - own row ``linearity`` at every corner (0.42 % worst), and the delay
+       against ramp rate of ``make characterise``
+       (``doc/characterisation/ramp_delay.csv``)

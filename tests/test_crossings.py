@@ -134,3 +134,19 @@ def test_missed_binding_row_fails(project, capsys):
     code, text = run(project, capsys, "\n".join([missed, GLITCH, STRETCH]))
     assert code == 1
     assert "not met at a crossing are hysteresis at slow" in text
+
+
+def test_corners_from_an_included_file(project, capsys):
+    corner = CONFIG[CONFIG.index("[[corner]]"):]
+    (project / "corners.toml").write_text(corner)
+    (project / "demo.toml").write_text(CONFIG.replace(corner, "").replace(
+        'include = "signoff/demo.limits.toml"', 'include = ["signoff/demo.limits.toml", "corners.toml"]'))
+    code, text = run(project, capsys, "\n".join([MET, GLITCH, STRETCH]))
+    assert code == 0
+    assert any(line.split()[:3] == ["slow", "ss", "1.98"] for line in text.splitlines())
+
+
+def test_failed_run_names_its_own_log(project, capsys):
+    code, text = run(project, capsys, "\n".join([MET, GLITCH, STRETCH]), status="1")
+    assert code == 1
+    assert "(log in runs/slow.log)" in text

@@ -150,6 +150,71 @@ ngspice drops the temperature coefficient of res_xhigh_po, so silicon will
 have R about 6 % higher at 0 C and 11 % lower at 70 C than simulated, and every
 current and delay moves with it.
 
+## C-to-F oscillator
+
+`duffel_trip_cf` turns the comparator into a capacitance-to-frequency
+relaxation oscillator for capacitive sensors. The comparator watches the
+sensor capacitor on CS, and the pump leaf dt_osc charges CS with I_P while
+FOUT is low and discharges it while FOUT is high, so CS runs as a triangle
+across the window and FOUT is a square wave whose period grows with C_S
+(about 10 us per pF at tt). The host measures the period against one or two
+reference capacitors, so that I_P and the window cancel (datasheet,
+`duffel_trip_cf`).
+
+```
+            +-----------+  IBIAS   +---------------+
+  VREF ---->| dt_bias   |--------->| dt_core       |---- OUT ----+----> FOUT
+  PD ---+-->|           |  READY   | INP       INM |<--- INM     |
+        |   +-----------+--------->+--^------------+             |
+        |         |  IBIAS, READY      |                         |
+        |   +-----v--------------------+------------+            |
+        +-->| dt_osc  I_P = IBIAS / 3 into or out of |<-----------+
+            |         CS, 5 I_P on the first ramp,   |
+            |         CS tied to INM while held      |
+            +--------------------+-------------------+
+                                 |
+  CS  ---------------------------+------ sensor C_S to VSS
+```
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | as the comparator's |
+| CS | analog | sensor capacitor to VSS, 5 to 100 pF |
+| INM | input | centre of the window, 0.7 to 1.1 V |
+| VREF | input | bias reference, 0.4 V |
+| PD | input | high powers the oscillator down, holds FOUT low and leaves CS floating |
+| FOUT | output | square wave, low after release until the first ramp reaches V_H |
+
+dt_bias and dt_core are the comparator's cells, unchanged, and every row
+below simulates their extraction. dt_osc is an xschem schematic typed out by
+`xschem/dt_osc_gen.py` and is simulated from its schematic with estimated
+wire loads, because it is not drawn yet (`signoff/pending`). The figures come
+from `signoff run signoff/duffel_trip_cf.toml`, which ends SIGNOFF PASS, with
+INM at 0.9 V through 10 kOhm (the oscillation rows also at 0.7 and 1.1 V),
+C_S from CS to VSS and FOUT loaded by one sky130_fd_sc_hd__inv_1. None of its
+rows is in the specification's binding table, so they are the project's own
+and nothing is locked.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| oscillation_typical, whole periods after the first one, 5 pF | at least 2 | 5 | tt |
+| oscillation, at 5, 22 and 100 pF | at least 2 | 3 | every corner and threshold |
+| duty_cycle | 40 to 60 % | 50.64 % (49.45 % lowest) | ff_hot, 5 pF, vth 0.7 V |
+| linearity, 22 and 47 pF read by the line through T(5 pF) and T(100 pF) | at most 0.5 % of 100 pF | 0.42 % | ff_hot |
+| first_edge, PD release to the first rising edge, 100 pF, CS at 0 V or VDD | at most 200 us | 103.3 us | ss_cold, CS at 0 V |
+| cf_supply_current, 22 pF | at most 350 nA | 271.1 nA | tt |
+| cf_powerdown_current | at most 10 nA | 0.21 nA | ff_hot |
+| cs_hold, change of V(CS) over 1 ms of PD, 22 pF | at most 5 mV | 1.16 mV | ff_hot |
+| ratio_spread, sigma / mean of T(100 pF) / T(10 pF), 30 samples | at most 1.5 % | 0.97 % | tt |
+| cs_capacitance, what the macro puts on CS | at most 0.5 pF | 0.124 pF | ss_cold |
+
+The planted fault `pump_steering_inverted` (the steering gates exchanged
+between OUT and OUT_B, in the schematic and its generator) latches FOUT and
+is caught by oscillation_typical. The period against C_S at every corner and
+the comparator's delay against ramp rate are in `doc/characterisation/`
+(`make characterise`), with the plots `doc/plots/cf_period.png` and
+`doc/plots/ramp_delay.png`.
+
 ## Commands
 
 ```
@@ -170,9 +235,10 @@ before `make check`, the test command (`.ci/run`). `make check` runs
 `signoff run` on each configuration in `signoff/`: `duffel_trip.toml` (every
 row of the specification and the project's own rows, both leaves extracted),
 `dt_bias.toml` and `dt_core.toml` (drc, lvs, pex and one row on each drawn
-leaf) and `duffel_trip_macro.toml` (drc, lvs, pex and lef of the macro, and
-macro_wake_detect on its flattened extraction). The rebuilt check of the
-first compares each committed schematic with what its generator types out.
+leaf), `duffel_trip_macro.toml` (drc, lvs, pex and lef of the macro, and
+macro_wake_detect on its flattened extraction) and `duffel_trip_cf.toml` (the
+oscillator's rows). The rebuilt check of the first compares each committed
+schematic with what its generator types out.
 `make crossings`, `make nodecap` and `make characterise` are outside CI, and
 their results are committed with the command that made them. The Python
 packages come from `requirements.txt` into `.venv`, which the targets create
@@ -196,12 +262,12 @@ minutes on 8 cores).
 `signoff` is the project's sign-off tool, and only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, which `make check` prints. At present
-`signoff/dt_bias.toml`, `signoff/dt_core.toml` and
-`signoff/duffel_trip_macro.toml` end PASS and `signoff/duffel_trip.toml`
-ends OPEN. Its one open item is the planted fault clamp_released_by_ready,
+`signoff/dt_bias.toml`, `signoff/dt_core.toml`,
+`signoff/duffel_trip_macro.toml` and `signoff/duffel_trip_cf.toml` end PASS
+and `signoff/duffel_trip.toml` ends OPEN. Its one open item is the planted fault clamp_released_by_ready,
 which the resized core no longer exposes. During PD the clamp holds A 0.33
 to 0.55 V above B, and inside the window both states are stable, so the cell
 wakes low however early the clamp opens. Three attempts to expose it are
 recorded in the design notes (wake and power-down). `signoff/pending` also
-lists the capacitance-to-frequency oscillator of the specification's later
-work, which is not built yet.
+lists the oscillator's pump leaf dt_osc as not drawn yet, so duffel_trip_cf
+simulates it from its schematic and has no drc, lvs or extraction of it.
