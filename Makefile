@@ -176,6 +176,9 @@ characterise: netlist layout model venv
 	$(PYTHON) -m duffel_trip.characterise sigma doc/characterisation/offset_30.csv \
 	  doc/characterisation/offset_200.csv > doc/characterisation/offset_sigma.csv || status=1; \
 	cat doc/characterisation/offset_sigma.csv; \
+	$(PYTHON) -m duffel_trip.characterise terms doc/characterisation/cf_period.csv \
+	  doc/characterisation/ramp_delay.csv > doc/characterisation/cf_terms.csv || status=1; \
+	cat doc/characterisation/cf_terms.csv; \
 	$(MAKE) --no-print-directory plots || status=1; \
 	exit $$status
 

@@ -1,3 +1,4 @@
+import csv
 import math
 import subprocess
 from pathlib import Path
@@ -304,3 +305,48 @@ def test_each_sweep_runs_on_its_own_configuration(sweep, config):
     commands = [line for line in result.stdout.splitlines() if line.startswith("signoff sim")]
     assert len(commands) == 1
     assert commands[0].startswith(f"signoff sim {config} --corner ")
+
+
+# terms of the oscillator's period
+
+PERIODS = """\
+# made up for the test
+corner,cs,preset,vth,whole,period_us,duty_pct,first_edge_us,periods,idd_na,swing_mv,rate_up_mv_us,rate_down_mv_us,status,note
+tt,10,0,0.9,2,{period},50,30,4,270,55,0.5,0.25,ok,
+"""
+DELAYS = """\
+# made up for the test
+corner,rate,vth,vh_mv,vl_mv,rise_us,fall_us,status
+tt,0.1,0.9,25,-25,4,4,ok
+tt,1,0.9,25,-25,2,2,ok
+"""
+
+
+def write_terms(tmp_path, period=320.0, delays=DELAYS):
+    (tmp_path / "cf_period.csv").write_text(PERIODS.format(period=period))
+    (tmp_path / "ramp_delay.csv").write_text(delays)
+    text = characterise.terms_table(tmp_path / "cf_period.csv", tmp_path / "ramp_delay.csv", "command")
+    return next(csv.DictReader(line for line in text.splitlines() if not line.startswith("#")))
+
+
+def test_period_terms(tmp_path):
+    row = write_terms(tmp_path)
+    # 50 mV at 0.5 and at 0.25 mV/us takes 100 + 200 us
+    assert float(row["window_term_us"]) == pytest.approx(300)
+    assert float(row["delay_term_us"]) == pytest.approx(20)
+    assert float(row["i_up_na"]) == pytest.approx(10.12 * 0.5)
+    assert float(row["i_down_na"]) == pytest.approx(10.12 * 0.25)
+    # 2 (t_r + t_f) at 0.375 mV/us, between 16 us at 0.1 and 8 us at 1 mV/us in log-log
+    assert float(row["ramp_delay_term_us"]) == pytest.approx(16 * 0.375 ** (-math.log10(2)) / 2 ** 1, rel=1e-3)
+
+
+def test_log_interpolation_in_either_order():
+    assert characterise.log_interpolate(2, [1, 4], [8, 2]) == pytest.approx(4)
+    assert characterise.log_interpolate(2, [4, 1], [2, 8]) == pytest.approx(4)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.log_interpolate(2, [1], [8])
+
+
+def test_terms_need_two_ramp_rates(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="fewer than two"):
+        write_terms(tmp_path, delays=DELAYS.rsplit("\n", 2)[0] + "\n")

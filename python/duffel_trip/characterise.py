@@ -305,6 +305,59 @@ def sigma_table(paths: list[Path], command: str) -> str:
     return stream.getvalue()
 
 
+# what the macro itself puts on CS (cs_capacitance of signoff/duffel_trip_cf.toml)
+CS_OWN_PF = 0.12
+
+
+def log_interpolate(x: float, xs: list[float], ys: list[float]) -> float:
+    """y at x on straight lines between the points in log-log, extended from the end pairs."""
+    if len(xs) < 2 or any(value <= 0 for value in [x, *xs, *ys]):
+        raise CharacteriseError("log interpolation needs two or more positive points")
+    points = sorted(zip(xs, ys))
+    logs = [(math.log(a), math.log(b)) for a, b in points]
+    target = math.log(x)
+    index = 0
+    while index < len(logs) - 2 and target > logs[index + 1][0]:
+        index += 1
+    (x0, y0), (x1, y1) = logs[index], logs[index + 1]
+    return math.exp(y0 + (target - x0) * (y1 - y0) / (x1 - x0))
+
+
+def terms_table(periods: Path, delays: Path, command: str) -> str:
+    """The terms of T = C W (1/I_up + 1/I_dn) + 2 (t_r + t_f) at each corner and capacitor.
+
+    I is (C_S + the macro's own) times the slope of CS, the window W is the
+    static one of the ramp_delay table, the delay term is what T leaves over
+    W (1/r_up + 1/r_dn), and 2 (t_r + t_f) is read from the ramp_delay table
+    at the oscillator's own ramp rate, so that the two can be compared.
+    """
+    _, period_rows = read_table(periods)
+    _, delay_rows = read_table(delays)
+    stream = io.StringIO()
+    stream.write(f"# {command}\n")
+    stream.write(f"# I = (C_S + {CS_OWN_PF:g} pF) x slope of CS; from {periods.name} and {delays.name}; "
+                 "written by make characterise\n")
+    writer = csv.writer(stream, lineterminator="\n")
+    writer.writerow(["corner", "cs", "period_us", "window_mv", "i_up_na", "i_down_na", "window_term_us",
+                     "delay_term_us", "ramp_delay_term_us"])
+    for row in period_rows:
+        if row["status"] != "ok":
+            raise CharacteriseError(f"{periods}: {row['corner']} at {row['cs']} pF was not measured")
+        ramps = [line for line in delay_rows if line["corner"] == row["corner"] and line["status"] == "ok"]
+        if len(ramps) < 2:
+            raise CharacteriseError(f"{delays}: fewer than two ramp rates at {row['corner']}")
+        window = statistics.mean(float(line["vh_mv"]) - float(line["vl_mv"]) for line in ramps)
+        up, down = float(row["rate_up_mv_us"]), float(row["rate_down_mv_us"])
+        capacitance = float(row["cs"]) + CS_OWN_PF
+        window_term = window / up + window / down
+        both = [float(line["rise_us"]) + float(line["fall_us"]) for line in ramps]
+        ramp_term = 2 * log_interpolate((up + down) / 2, [float(line["rate"]) for line in ramps], both)
+        writer.writerow([row["corner"], row["cs"], row["period_us"], number(window), number(capacitance * up),
+                         number(capacitance * down), number(window_term),
+                         number(float(row["period_us"]) - window_term), number(ramp_term)])
+    return stream.getvalue()
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="action", required=True)
@@ -314,11 +367,18 @@ def main(argv=None) -> int:
     run.add_argument("--status", type=Path, help="file holding its exit status")
     sigma = commands.add_parser("sigma", help="sigma of the mismatch tables")
     sigma.add_argument("tables", nargs="+", type=Path)
+    terms = commands.add_parser("terms", help="terms of the oscillator's period")
+    terms.add_argument("periods", type=Path)
+    terms.add_argument("delays", type=Path)
     arguments = parser.parse_args(argv)
 
     if arguments.action == "sigma":
         command = "python -m duffel_trip.characterise sigma " + " ".join(map(str, arguments.tables))
         sys.stdout.write(sigma_table(arguments.tables, command))
+        return 0
+    if arguments.action == "terms":
+        command = f"python -m duffel_trip.characterise terms {arguments.periods} {arguments.delays}"
+        sys.stdout.write(terms_table(arguments.periods, arguments.delays, command))
         return 0
 
     sweep = parse_command(arguments.command)

@@ -263,7 +263,7 @@ def ramp_delay(table: Table, path: Path) -> None:
     for axes in (left, right):
         axes.set_xscale("log")
         axes.set_yscale("log")
-        axes.set_xticks([0.25, 0.5, 1, 2, 5])
+        axes.set_xticks([0.1, 0.25, 0.5, 1, 2, 5])
         axes.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
         axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
         axes.yaxis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1, 2, 3, 4, 5, 6, 8)))
