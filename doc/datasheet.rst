@@ -619,6 +619,214 @@ The specification's row model_hysteresis holds the width error under 10 %,
 and the project's row model_width holds the fitted width to 30 to 80 mV, so
 that a change of the cell's ratio shows in the model too.
 
+C-to-F oscillator (duffel_trip_cf)
+----------------------------------
+
+duffel_trip_cf turns the comparator into a capacitance-to-frequency
+relaxation oscillator for capacitive sensors. The sensor capacitor C_S sits
+on CS, which is the comparator's INP. A pump leaf (dt_osc) charges CS with
+I_up while FOUT is low and discharges it with I_dn while FOUT is high, so CS
+runs as a triangle across the window around INM and FOUT is a square wave
+whose period grows with C_S. dt_bias and dt_core are the comparator's own
+cells, unchanged. The pump currents come from three IBIAS units in series
+(about 9 nA at tt), and each is steered into CS or into a rail at every
+edge, so that the mirrors never stop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     -
+   * - CS
+     - analog
+     - sensor capacitor to VSS, 5 to 100 pF; floats during PD
+   * - INM
+     - input
+     - centre of the window, 0.7 to 1.1 V; carries the tie current briefly
+       after release
+   * - VREF
+     - input
+     - bias reference, 0.4 V
+   * - PD
+     - input
+     - high powers the oscillator down and holds FOUT low
+   * - FOUT
+     - output
+     - square wave, drives one sky130_fd_sc_hd__inv_1
+
+Every figure in this section was simulated with dt_bias and dt_core from
+their extracted layouts and dt_osc from its schematic with estimated wire
+loads (dt_osc is not drawn yet), INM at 0.9 V through 10 kOhm, VREF through
+10 kOhm and FOUT loaded by one sky130_fd_sc_hd__inv_1. Table figures come
+from the CI run ``signoff run signoff/duffel_trip_cf.toml``, and curves and
+terms from ``make characterise``.
+
+Period
+~~~~~~
+
+Each half period is the time to ramp across the window plus the
+comparator's delay, paid once as overshoot past the threshold and again on
+the way back::
+
+    T = C W (1/I_up + 1/I_dn) + 2 (t_r + t_f)
+
+C is C_S plus the 0.12 pF that the macro puts on CS, W is the static window
+and t_r and t_f are the comparator's delays at the ramp's own rate I / C.
+The delays grow as the ramp slows (about as rate^-0.24), which is why the
+second term grows with C_S and bends T against C_S. The terms at INM = 0.9 V
+(``doc/characterisation/cf_terms.csv``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - W (mV)
+     - I_up, I_dn (nA)
+     - T at 5, 22, 100 pF (us)
+     - Delay term at 5, 22, 100 pF (us)
+     - 2 (t_r + t_f) from the delay bench (us)
+   * - tt
+     - 46.5
+     - 9.07, 9.08
+     - 67.9, 248.9, 1056.8
+     - 15.4, 22.0, 29.8
+     - 15.6, 22.1, 29.9
+   * - ss_cold
+     - 43.0
+     - 7.73, 7.85
+     - 73.6, 268.3, 1138.4
+     - 17.0, 23.8, 31.7
+     - 17.3, 24.0, 32.4
+   * - ff_hot
+     - 52.1
+     - 10.87, 10.76
+     - 63.1, 233.5, 993.5
+     - 13.7, 20.3, 28.1
+     - 13.7, 20.2, 28.0
+
+The delay term is what T leaves over C W (1/I_up + 1/I_dn), with the pump
+currents taken from the slopes of CS. The last column reads 2 (t_r + t_f)
+from the comparator's own delay at the same ramp rate (``ramp_delay``
+bench, ``doc/characterisation/ramp_delay.csv``), and agrees within 0.7 us,
+so the equation holds with measured terms. W and I_P both rise from cold to
+hot (W with U_T, I_P with the bias resistor), so T(100 pF) moves by only
+15 % across the corners.
+
+.. image:: plots/cf_period.png
+   :width: 80 %
+
+.. image:: plots/ramp_delay.png
+   :width: 80 %
+
+Electrical characteristics
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Value
+     - Limit
+   * - period
+     - 5 to 100 pF, every corner
+     - 63 to 1138 us (``cf_period.csv``)
+     -
+   * - duty cycle
+     - 5, 22, 100 pF, INM 0.7, 0.9, 1.1 V, every corner
+     - 49.4 to 50.6 %
+     - 40 to 60 %
+   * - linearity, 22 and 47 pF read by the line through T(5 pF) and
+       T(100 pF)
+     - every corner
+     - 0.42 % of 100 pF at worst (ff_hot)
+     - 0.5 %
+   * - PD release to the first rising edge of FOUT
+     - 100 pF, CS at 0 V or at VDD at release, every corner
+     - 71 to 103 us
+     - 200 us
+   * - supply current
+     - 22 pF, tt
+     - 271.1 nA
+     - 350 nA
+   * - power-down current
+     - 22 pF, ff_hot
+     - 0.21 nA
+     - 10 nA
+   * - change of V(CS) over 1 ms of PD
+     - 22 pF, ff_hot
+     - 1.16 mV
+     - 5 mV
+   * - ratio T(100 pF) / T(10 pF), sigma / mean
+     - 30 mismatch samples, tt
+     - 0.97 %
+     - 1.5 %
+   * - capacitance on CS
+     - FOUT low, every corner
+     - 0.123 to 0.124 pF
+     - 0.5 pF
+
+The limits are the project's own rows in ``signoff/duffel_trip_cf.toml``,
+none of which is in the specification's binding table.
+
+Power-down and the first edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With PD high both pump currents are off, FOUT is held low and CS floats, so
+a power-down between frames leaves the sensor's charge alone. After a long
+power-down CS may sit anywhere from 0 V to VDD. While the comparator is held
+after release, dt_osc ties CS to INM through a transmission gate, and lets
+go a few microseconds after the cell's own hold, so the first ramp always
+starts at the window's centre. Until the first rising edge of FOUT the ramp
+runs at five times I_P, so at 100 pF the first edge comes 71 to 103 us after
+release whatever CS held. The first period after that edge starts from a
+larger overshoot and is longer than the rest (by 7 to 9 us at 5 pF and 17
+to 21 us at 100 pF over the corners, in the records of ``make
+characterise``), so the host should discard it and count from the second
+rising edge. The tie draws
+the charge of C_S from INM for a few microseconds after release, so INM's
+source should be decoupled.
+
+Reading C_S
+~~~~~~~~~~~
+
+I_P and W each spread by several percent from part to part and move with
+temperature, so the host measures C_S against reference capacitors on the
+same macro (switched onto CS in turn) rather than by the absolute period.
+With two references C_1 and C_2 (for example 5 and 100 pF)::
+
+    C_S = C_1 + (C_2 - C_1) (T_S - T_1) / (T_2 - T_1)
+
+I_P, W and the mean delay term cancel, and what is left is the bend of the
+delay term, at most 0.42 % of 100 pF with references at 5 and 100 pF (the
+linearity row). A single reference C_R removes I_P and W through
+C_S = C_R T_S / T_R, but not the delay term, which the host must then take
+from the table above: 15 to 30 us at tt, 23 % of the period at 5 pF and
+3 % at 100 pF. The
+ratio of two periods moves little from part to part. T(100 pF) / T(10 pF)
+has a sigma of 0.97 % of its mean over 30 mismatch samples at tt.
+
+Behavioural model with an ideal pump
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator's model (see Behavioural model) can stand in for dt_core in
+system simulation. ``benches/model_osc.sp`` runs it with an ideal bench-side
+pump of dt_osc's currents at tt (9.07 and 9.08 nA), and its period is the
+dashed curve in the period plot (``doc/characterisation/cf_period_model.csv``,
+``records/duffel_trip_cf_model.toml``). It reads 5.3 % long at 5 pF and
+1.8 % long at 100 pF, because the model's delay at slow ramps is longer than
+the transistors', so its line through 5 and 100 pF is off by up to 0.85 pF.
+The model is fit for timing the host's counter, not for the accuracy of a
+reading, and it has no tie or first-ramp boost.
+
 Known limits
 ------------
 

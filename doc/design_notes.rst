@@ -496,9 +496,10 @@ C-to-F oscillator (dt_osc)
 --------------------------
 
 duffel_trip_cf reuses dt_bias and dt_core as they are and adds the pump
-leaf dt_osc. Three IBIAS units in series sink I_P = IBIAS / 3 (about 8.4 nA
-at tt), and three more feed a 1/8 pfet diode whose mirror sources the same
-current. Each current is steered by OUT into CS or into a rail (the sink
+leaf dt_osc. Three IBIAS units in series sink I_P, about IBIAS / 3 (9.07
+nA at tt, against 8.4 nA for a third of IBIAS, which was not looked into
+further), and three more feed a 1/8 pfet diode whose mirror sources
+the same current. Each current is steered by OUT into CS or into a rail (the sink
 from VDD, the source into VSS), so both mirrors keep running across the
 edges. A copy of dt_core's hold, discharged at half its rate, ties CS to
 INM through a transmission gate after PD release, so the first ramp starts
@@ -563,9 +564,9 @@ Failures met:
   a static NOR latch with no ratioed fight, and holds at every corner and
   capacitor at the default step.
 * **First period.** The boosted first ramp overshoots V_H further, so the
-  first period after the first rising edge is longer than the rest (about
-  7 us at 5 pF). The oscillator's measurement leaves it out, and the host
-  should too.
+  first period after the first rising edge is longer than the rest (7 to
+  9 us at 5 pF in the cf_period records). The oscillator's measurement
+  leaves it out, and the host should too.
 
 Crossings outside CI
 --------------------

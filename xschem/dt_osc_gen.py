@@ -3,7 +3,7 @@ import sys
 
 from unit_schematic import MIM, NFET, PFET, WIRE, schematic
 
-# the IBIAS line's own unit; three in series give I_P = IBIAS / 3
+# the IBIAS line's own unit; three in series give I_P of about IBIAS / 3
 UNIT_N = (1, 8)
 UNIT_P = (1, 8)
 PUMP_UNITS = 3
@@ -29,7 +29,7 @@ def stack(prefix, top, bottom, count, reason):
 # The comparator's delay grows as the ramp slows, and bends the period against
 # C_S. A third of IBIAS holds that bend to 0.4 % of full scale (design notes).
 group("pump mirrors", 0, 0, [
-    *stack("SINK", "SINK", "VSS", PUMP_UNITS, "3 IBIAS units in series: I_P = IBIAS / 3 sunk"),
+    *stack("SINK", "SINK", "VSS", PUMP_UNITS, "3 IBIAS units in series: I_P of about IBIAS / 3 sunk"),
     *stack("REF", "PGATE", "VSS", PUMP_UNITS, "3 IBIAS units in series into the pfet diode"),
     ("MPDIODE", PFET, ("PGATE", "PGATE", "VDD", "VDD"), UNIT_P, "W/L 1/8: long diode, 1:1"),
     ("MSOURCE", PFET, ("SOURCE", "PGATE", "VDD", "VDD"), UNIT_P, "as the diode: I_P sourced"),
@@ -61,7 +61,7 @@ group("CS tie", 2100, 0, [
     ("MTN2", NFET, ("STACK", "PD_B", "VSS", "VSS"), INV, "NAND of HOLD and PD_B"),
     ("MTIP", PFET, ("TIE", "TIE_B", "VDD", "VDD"), INV, "L 0.5: low pfet leakage at ff_hot"),
     ("MTIN", NFET, ("TIE", "TIE_B", "VSS", "VSS"), INV, "L 0.5 to match its pfet"),
-    ("MTGN", NFET, ("CS", "TIE", "INM", "VSS"), (4, 0.15), "W/L 4/0.15: under 10 kOhm near INM at ss_cold, so 100 pF settles well inside the hold"),
+    ("MTGN", NFET, ("CS", "TIE", "INM", "VSS"), (4, 0.15), "W/L 4/0.15: 100 pF from 0 V or VDD within 5 mV of INM by the end of the hold at ss_cold"),
     ("MTGP", PFET, ("CS", "TIE_B", "INM", "VDD"), (4, 0.15), "pfet half of the tie, as the nfet"),
 ])
 # The first ramp runs from INM to V_H at 5 I_P, so that the first edge comes

@@ -168,8 +168,9 @@ reference capacitors, so that I_P and the window cancel (datasheet,
         |   +-----------+--------->+--^------------+             |
         |         |  IBIAS, READY      |                         |
         |   +-----v--------------------+------------+            |
-        +-->| dt_osc  I_P = IBIAS / 3 into or out of |<-----------+
-            |         CS, 5 I_P on the first ramp,   |
+        +-->| dt_osc  I_P, 3 IBIAS units in series,  |<-----------+
+            |         into or out of CS, 5 I_P on    |
+            |         the first ramp,                |
             |         CS tied to INM while held      |
             +--------------------+-------------------+
                                  |
