@@ -14,7 +14,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_BENCHES := func hyst delay iq
 
-.PHONY: all netlist schematics layout layout-plot model sim crossings crossings-cf nodecap characterise plots records test check venv clean
+.PHONY: all netlist schematics layout layout-plot model sim crossings crossings-comparator crossings-cf nodecap characterise plots records test check venv clean
 
 all: netlist
 
@@ -97,7 +97,8 @@ sim: netlist layout venv
 	done
 
 # shortest block benches at the crossing corners, outside CI: the comparator
-# into doc/crossings.rst, the oscillator into doc/crossings_cf.rst
+# into doc/crossings.rst, the oscillator into doc/crossings_cf.rst, each also
+# alone as crossings-comparator and crossings-cf
 CROSSING_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_cold_low_rc ff_hot_high_rc
 CROSSINGS := crossings/duffel_trip_crossings.toml
 CROSSING_BENCHES := loop biasstart hyst delay cellstart
@@ -120,7 +121,9 @@ define crossings_run
 	  $(CROSSING_CORNERS) > $(4)
 endef
 
-crossings: netlist layout venv
+crossings: crossings-comparator crossings-cf
+
+crossings-comparator: netlist layout venv
 	$(call crossings_run,$(CROSSINGS),$(CROSSING_BENCHES),build/crossings,doc/crossings.rst)
 
 crossings-cf: netlist layout venv

@@ -585,6 +585,11 @@ same crossing. The first cut was
 also run at two of the crossings from scratch decks, with the same result
 (every row met).
 
+The oscillator's shortest benches, cscap and linearity, ran at the same four
+crossings (``make crossings-cf``, ``doc/crossings_cf.rst``), with dt_osc from
+its schematic. Both rows held, with linearity at 0.38 to 0.42 % of 100 pF
+and 0.122 to 0.127 pF on CS.
+
 Review figures
 --------------
 

@@ -168,7 +168,7 @@ def document(config: str, command: str, files: list[dict], cells: list[str], cor
                        "Each corner was run with::")
     lines += [f"    {command}", ""]
     lines += paragraph(f"""
-        CI holds the specification's rows at tt, ss_cold and ff_hot. The specification's
+        CI holds the configuration's rows at tt, ss_cold and ff_hot. The specification's
         ranges also allow the crossings below, where process and temperature pull one way
         and the supply or the passives pull the other. We run each block's shortest benches
         there once, outside CI, before the corners count as closed. The corners are defined
@@ -224,8 +224,8 @@ def document(config: str, command: str, files: list[dict], cells: list[str], cor
             here because ``--corner`` replaces each row's own corners, and they gate nothing.
             """)
     lines += paragraph("""
-        Rows with mismatch samples (the offset) are left out by ``--samples 0``, because the
-        specification sets them at typical. ngspice drops the temperature coefficient of
+        Rows with mismatch samples are left out by ``--samples 0``, because they are set at
+        typical. ngspice drops the temperature coefficient of
         res_xhigh_po, so the bias resistor moves here with the res corner alone.
         """)
     if others:

@@ -211,7 +211,10 @@ and nothing is locked.
 
 The planted fault `pump_steering_inverted` (the steering gates exchanged
 between OUT and OUT_B, in the schematic and its generator) latches FOUT and
-is caught by oscillation_typical. The period against C_S at every corner and
+is caught by oscillation_typical. Outside CI, `make crossings` ran cscap and
+linearity at the four crossings of the specification's ranges, and both rows
+held there (linearity 0.42 % at worst, `doc/crossings_cf.rst`). The period
+against C_S at every corner and
 the comparator's delay against ramp rate are in `doc/characterisation/`
 (`make characterise`), with the plots `doc/plots/cf_period.png` and
 `doc/plots/ramp_delay.png`.
@@ -224,7 +227,7 @@ make check      # netlists, schematics, layout, model, pytest, signoff lock, sig
 make model      # build/model/duffel_trip_va.osdi from model/duffel_trip_va.va (OpenVAF)
 make layout     # build/layout/dt_bias.gds, dt_core.gds, and duffel_trip.gds with duffel_trip.lef
 make layout-plot  # doc/plots/*_layout.png from the GDS files
-make crossings  # shortest block benches at the crossing corners, into doc/crossings.rst
+make crossings  # shortest block benches at the crossing corners, into doc/crossings.rst and doc/crossings_cf.rst
 make nodecap    # A and B capacitance of the drawn core, into doc/node_capacitance.rst
 make characterise  # sweeps and the model's records, into doc/characterisation/, doc/records/ and doc/plots/ (SWEEP_JOBS=N cores a sweep, 2 by default)
 make plots      # the characterisation plots again, from the CSV files alone
