@@ -199,11 +199,11 @@ def cscap(folder) -> Report:
     if np.max(wave["fout"]) > 0.1 * supply:
         raise PostError("FOUT rose, so the pump was not steered into CS throughout")
     rate = np.gradient(wave["cs"], t)
-    ramps = np.abs(rate) > 0.5 * np.max(np.abs(rate))
-    if np.sum(rate[ramps] > 0) < 10 or np.sum(rate[ramps] < 0) < 10:
+    on_ramp = np.abs(rate) > 0.5 * np.max(np.abs(rate))
+    if np.sum(rate[on_ramp] > 0) < 10 or np.sum(rate[on_ramp] < 0) < 10:
         raise PostError("CS is not ramped both up and down")
-    current = -wave["i(vcs)"][ramps]
-    capacitance = np.polyfit(rate[ramps], current, 1)[0]
+    current = -wave["i(vcs)"][on_ramp]
+    capacitance = np.polyfit(rate[on_ramp], current, 1)[0]
 
     report = Report()
     report.add("cs_pf", float(capacitance) * 1e12)
