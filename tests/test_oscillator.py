@@ -251,3 +251,18 @@ def test_post_knows_the_oscillator_benches(tmp_path, raw_writer, monkeypatch, ca
     assert post.main(["osc"]) == 0
     assert "period_us = 30" in capsys.readouterr().out
     assert post.main(["linearity"]) == 1
+
+
+def test_capacitance_needs_both_ramps(tmp_path, raw_writer):
+    record = cscap_record()
+    t = record["time"]
+    record["v(cs)"] = np.interp(t, [0, 150 * US, 160 * US, 190 * US], [0.8, 0.8, 0.91, 0.91])
+    with pytest.raises(PostError, match="both up and down"):
+        run(tmp_path, raw_writer, "cscap.raw", oscillator.cscap, record)
+
+
+def test_powerdown_never_asserted_fails(tmp_path, raw_writer):
+    record = cfpd_record()
+    record["v(pd)"] = pd_wave(record["time"])
+    with pytest.raises(PostError, match="PD rises 0 times"):
+        run(tmp_path, raw_writer, "cfpd.raw", oscillator.cfpd, record)
