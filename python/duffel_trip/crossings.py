@@ -224,8 +224,7 @@ def document(config: str, command: str, files: list[dict], cells: list[str], cor
             here because ``--corner`` replaces each row's own corners, and they gate nothing.
             """)
     lines += paragraph("""
-        Rows with mismatch samples are left out by ``--samples 0``, because they are set at
-        typical. ngspice drops the temperature coefficient of
+        Rows with mismatch samples are left out by ``--samples 0``. ngspice drops the temperature coefficient of
         res_xhigh_po, so the bias resistor moves here with the res corner alone.
         """)
     if others:
