@@ -246,8 +246,9 @@ schematic with what its generator types out.
 `make crossings`, `make nodecap` and `make characterise` are outside CI, and
 their results are committed with the command that made them. The Python
 packages come from `requirements.txt` into `.venv`, which the targets create
-when it is missing. On a clean clone `.ci/run` took 7 min 44 s (38 CPU
-minutes on 8 cores).
+when it is missing. On a clean clone `.ci/run` took 12 min 30 s (72 CPU
+minutes on 8 cores), of which the oscillator's configuration takes about
+7 min.
 
 ## Tools
 
