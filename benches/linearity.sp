@@ -9,6 +9,8 @@ csense cs vss 5p
 set num_threads=1
 foreach cs 5 22 47 100
   alter csense = {$cs}e-12
+  * the wake and the first ramp in 300 us, then the first period and two
+  * whole ones after it at 7 nA
   let stop = 300e-6 + {$cs}e-12*0.1/7e-9*3.3
   save v(fout) v(vdd) v(pd)
   tran 0.1u $&stop

@@ -5,11 +5,11 @@ duffel-trip model_osc: C-to-F oscillator on the model with an ideal pump, period
 .include spice/duffel_trip_model.spice
 
 .param vdd=1.8 vth=0.9 vref=0.4
-* sensor capacitor in pF, pump currents
-* I_up and I_dn are dt_osc's at tt, from the CS slopes of make characterise
+* sensor capacitor in pF; I_up and I_dn are dt_osc's at tt, from the CS slopes of make characterise
 * (doc/characterisation/cf_period.csv, with 0.12 pF of the macro's own on CS)
 .param cs=22 i_up=9.07n i_down=9.08n
-* PD release, the first ramp and three whole periods, at 2 x 50 mV a period
+* PD release and the first ramp in 300 us, then the first period and two
+* whole ones after it, at 2 x 50 mV a period at 7 nA
 .csparam stop={300u + cs*1e-12*0.1/7e-9*3.3}
 
 * supplies and references
