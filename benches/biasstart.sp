@@ -24,7 +24,8 @@ vpd pd 0 pwl(0 {pd_start} 10u {pd_start} 10.01u 0)
 * through a 0 V source, because the extraction renumbers the mirror devices.
 xbias vdd vss vref pd ibias_bias ready dt_bias
 vibias ibias_bias ibias_core 0
-xcore vdd vss inp inm pd ready ibias_core out dt_core
+* mode pins HYS0 and HYS1 tied to VSS: code 0
+xcore vdd vss inp inm pd vss vss ready ibias_core out dt_core
 xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
 
 * start-up leg current, read through a copy of the stack's last device held

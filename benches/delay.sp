@@ -28,7 +28,11 @@ vstep step 0 pwl(0 {vth+low-beyond} 60u {vth+low-beyond} 60.01u {vth+high+beyond
 + 90u {vth+high+beyond} 90.01u {vth+low-beyond})
 rinp inp_source inp 1meg
 
-xdut vdd vss inp inm vref pd out duffel_trip
+* mode pins: code hys = 2 HYS1 + HYS0 (0 to 3), each pin tied to VDD or VSS
+.param hys=0
+ehys0 hys0 0 vdd 0 {hys-2*floor(hys/2)}
+ehys1 hys1 0 vdd 0 {floor(hys/2)}
+xdut vdd vss inp inm vref pd hys0 hys1 out duffel_trip
 xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
 
 .control

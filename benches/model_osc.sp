@@ -31,7 +31,8 @@ csense cs vss {cs*1e-12}
 bup 0 cs i='i_up*0.5*(1 - tanh((v(fout) - vdd/2)/edge))*0.5*(1 - tanh((v(pd) - vdd/2)/edge))'
 bdown cs 0 i='i_down*0.5*(1 + tanh((v(fout) - vdd/2)/edge))*0.5*(1 - tanh((v(pd) - vdd/2)/edge))'
 
-xdut vdd vss cs inm vref pd fout duffel_trip
+* mode pins HYS0 and HYS1 tied to VSS: code 0, as duffel_trip_cf ties them
+xdut vdd vss cs inm vref pd vss vss fout duffel_trip
 xload fout vss vss vld vld foutb sky130_fd_sc_hd__inv_1
 
 .control

@@ -41,7 +41,11 @@ einp inp_src 0 vol='stage > 1.5 ? v(step) : (stage > 0.5 ? v(fine) : v(sweep))'
 epd pd 0 vol='stage > 1.5 ? v(pdwave) : 0'
 rinp inp_src inp 1meg
 
-xdut vdd vss inp inm vref pd out duffel_trip
+* mode pins: code hys = 2 HYS1 + HYS0 (0 to 3), each pin tied to VDD or VSS
+.param hys=0
+ehys0 hys0 0 vdd 0 {hys-2*floor(hys/2)}
+ehys1 hys1 0 vdd 0 {floor(hys/2)}
+xdut vdd vss inp inm vref pd hys0 hys1 out duffel_trip
 xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
 
 .control

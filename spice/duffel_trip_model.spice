@@ -14,6 +14,8 @@
 + v_s={duffel_trip_v_s} v_os={duffel_trip_v_os} tau={duffel_trip_tau}
 + idd_low={duffel_trip_idd_low} idd_high={duffel_trip_idd_high} idd_pd={duffel_trip_idd_pd}
 
-.subckt duffel_trip VDD VSS INP INM VREF PD OUT
+* The mode pins HYS0 and HYS1 are the macro's, so that a deck runs on either
+* view, but the model holds code 0's window only: they are not read.
+.subckt duffel_trip VDD VSS INP INM VREF PD HYS0 HYS1 OUT
 ncomparator VDD VSS INP INM VREF PD OUT duffel_trip_fit
 .ends duffel_trip

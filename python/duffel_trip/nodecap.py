@@ -24,10 +24,10 @@ class MeasureError(Exception):
 
 def expose_nodes(cells: str, nodes: tuple[str, ...] = ("a", "b")) -> str:
     """Give the dt_core subcircuit more ports, its inner nets (A and B unless told)."""
-    pattern = re.compile(r"^(\.subckt dt_core VDD VSS INP INM PD READY IBIAS OUT)\s*$", re.MULTILINE | re.IGNORECASE)
+    pattern = re.compile(r"^(\.subckt dt_core VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT)\s*$", re.MULTILINE | re.IGNORECASE)
     match = pattern.search(cells)
     if not match:
-        raise MeasureError("no dt_core subcircuit with the port order VDD VSS INP INM PD READY IBIAS OUT")
+        raise MeasureError("no dt_core subcircuit with the port order VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT")
     body = cells[match.end():cells.lower().index(".ends", match.end())]
     names = {token.lower() for token in re.findall(r"[A-Za-z_][\w.]*", body)}
     missing = [node for node in nodes if node not in names]
@@ -68,7 +68,8 @@ def macro_deck(header: str, cells: Path, vth: float, offset: float, control: str
 .include {cells}
 .subckt duffel_trip_probe VDD VSS INP INM VREF PD OUT A B TAIL
 xbias VDD VSS VREF PD IBIAS READY dt_bias
-xcore VDD VSS INP INM PD READY IBIAS OUT A B TAIL dt_core
+* mode pins HYS0 and HYS1 tied to VSS: code 0, the specification's window
+xcore VDD VSS INP INM PD VSS VSS READY IBIAS OUT A B TAIL dt_core
 .ends duffel_trip_probe
 
 vdd vdd 0 {{vdd}}
