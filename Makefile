@@ -130,7 +130,7 @@ crossings-cf: netlist layout venv
 	$(call crossings_run,$(CF_CROSSINGS),$(CF_CROSSING_BENCHES),build/crossings_cf,doc/crossings_cf.rst)
 
 # node capacitance of A and B on the drawn core, outside CI
-NODECAP_SIM := signoff sim $(CONFIG) hyst --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/nodecap/runs
+NODECAP_SIM := signoff sim $(CONFIG) hyst --corner tt,ss_cold,ff_hot --at hys=0,2,3 --samples 0 -j 2 --out build/nodecap/runs
 
 nodecap: netlist layout venv
 	rm -rf build/nodecap
@@ -146,7 +146,7 @@ CF_CONFIG := signoff/duffel_trip_cf.toml
 CF_MODEL_CONFIG := records/duffel_trip_cf_model.toml
 CF_CAPACITORS := 5,10,22,47,100
 RAMP_RATES := 0.1,0.25,0.5,1,2,5
-SWEEP_hyst_temperature := hyst --corner tt --at vth=0.9 --at temp=$(TEMPERATURES) --samples 0
+SWEEP_hyst_temperature := hyst --corner tt --at vth=0.9 --at temp=$(TEMPERATURES) --at hys=0,1,2,3 --samples 0
 SWEEP_hyst_threshold := hyst --corner tt --at vth=0.7,0.75,0.8,0.85,0.9,0.95,1.0,1.05,1.1 --samples 0
 SWEEP_delay_overdrive := delay --corner tt,ss_cold,ff_hot --at vth=0.9 \
   --at overdrive=0.005,0.0075,0.01,0.015,0.02,0.03,0.05,0.075,0.1 --samples 0

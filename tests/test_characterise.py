@@ -172,6 +172,23 @@ def test_temperature_table_carries_the_ideal_width():
     assert text.splitlines()[3].endswith("ideal_width_mv,status,note")
 
 
+def test_temperature_table_fits_each_code():
+    command = f"signoff sim {CONFIG} hyst --corner tt --at vth=0.9 --at temp=0,70 --at hys=0,3 --samples 0"
+    n_by_code = {0: 1.3, 3: 1.4}
+    log = ""
+    for code, n in n_by_code.items():
+        for temp in (0, 70):
+            w = characterise.ideal_width_mv(temp, n, code)
+            log += (f"hyst tt hys={code:.1f} temp={temp:.1f} vth=0.9: vh_mv={w / 2}, vl_mv={-w / 2}, width_mv={w}, "
+                    f"centre_mv=0.1, width_swept_mv={w + 1}\n")
+    sweep = characterise.parse_command(command)
+    text = characterise.table(sweep, characterise.sweep_points(sweep, log), command, "cells", "0")
+    lines = text.splitlines()
+    assert "code 0 (r_h 2) n = 1.3, code 3 (r_h 4) n = 1.4" in lines[2]
+    assert lines[3] == "corner,hys,temp,vth,vh_mv,vl_mv,width_mv,centre_mv,width_swept_mv,ideal_width_mv,status,note"
+    assert characterise.ideal_width_mv(27, 1.0, 3) == pytest.approx(2 * characterise.ideal_width_mv(27, 1.0, 0))
+
+
 def test_netlist_words():
     log = "Not a sign-off. Schematic of sky130_fd_sc_hd__inv_1, dt_bias; runs in build/x/spec\n"
     assert characterise.netlist_words(log, ["dt_bias", "dt_core"]) == "dt_bias schematic, extracted dt_core"

@@ -215,17 +215,22 @@ def sample_points(sweep: Sweep, root: Path) -> list[Point]:
     return points
 
 
-def ideality(temperatures_c: list[float], widths_mv: list[float]) -> float:
-    """n of the ideal width 2 n U_T ln 2, fitted through the origin."""
-    slopes = [2 * BOLTZMANN_OVER_Q * (temperature + KELVIN) * math.log(2) * 1e3
-              for temperature in temperatures_c]
+# r_h of each mode code: cross units over diode units
+RATIO_BY_CODE = {0: 2.0, 1: 1.5, 2: 3.0, 3: 4.0}
+
+
+def ideality(temperatures_c: list[float], widths_mv: list[float], codes: list[int] | None = None) -> float:
+    """n of the ideal width 2 n U_T ln r_h, fitted through the origin over every code given (code 0 unless told)."""
+    codes = codes or [0] * len(temperatures_c)
+    slopes = [ideal_width_mv(temperature, 1.0, code) for temperature, code in zip(temperatures_c, codes)]
     if not slopes:
         raise CharacteriseError("no widths to fit")
     return sum(s * w for s, w in zip(slopes, widths_mv)) / sum(s * s for s in slopes)
 
 
-def ideal_width_mv(temperature_c: float, n: float) -> float:
-    return 2 * n * BOLTZMANN_OVER_Q * (temperature_c + KELVIN) * math.log(2) * 1e3
+def ideal_width_mv(temperature_c: float, n: float, code: int = 0) -> float:
+    ratio = RATIO_BY_CODE[code]
+    return 2 * n * BOLTZMANN_OVER_Q * (temperature_c + KELVIN) * math.log(ratio) * 1e3
 
 
 def netlist_words(text: str | None, cells: list[str]) -> str:
@@ -251,11 +256,24 @@ def table(sweep: Sweep, points: list[Point], command: str, netlists: str,
     figures = FIGURES[sweep.bench]
     keys = ["sample"] if sweep.samples else sorted(sweep.at)
     ideal = sweep.bench == "hyst" and "temp" in sweep.at and not sweep.samples
+
+    def code(point: Point) -> int:
+        return int(dict(point.conditions).get("hys", 0))
+
     if ideal:
         good = [point for point in points if not point.failed]
-        n = ideality([dict(point.conditions)["temp"] for point in good],
-                     [point.figures["width_mv"] for point in good]) if good else math.nan
-        stream.write(f"# ideal_width_mv is 2 n U_T ln 2 with n = {n:.4g}, fitted through the origin to width_mv\n")
+        ideality_by_code = {}
+        for value in sorted({code(point) for point in good}):
+            same = [point for point in good if code(point) == value]
+            ideality_by_code[value] = ideality([dict(point.conditions)["temp"] for point in same],
+                                               [point.figures["width_mv"] for point in same], [value] * len(same))
+        if "hys" in sweep.at:
+            fits = ", ".join(f"code {value} (r_h {RATIO_BY_CODE[value]:g}) n = {n:.4g}"
+                             for value, n in ideality_by_code.items())
+            stream.write(f"# ideal_width_mv is 2 n U_T ln r_h, n fitted through the origin to width_mv for each code: {fits}\n")
+        else:
+            n = ideality_by_code.get(0, math.nan)
+            stream.write(f"# ideal_width_mv is 2 n U_T ln 2 with n = {n:.4g}, fitted through the origin to width_mv\n")
 
     writer = csv.writer(stream, lineterminator="\n")
     writer.writerow(["corner", *keys, *figures, *(["ideal_width_mv"] if ideal else []), "status", "note"])
@@ -265,7 +283,8 @@ def table(sweep: Sweep, points: list[Point], command: str, netlists: str,
         cells += [str(conditions[key]) if key == "sample" else number(conditions[key]) for key in keys]
         cells += [number(point.figures[name]) if name in point.figures else "" for name in figures]
         if ideal:
-            cells.append(number(ideal_width_mv(conditions["temp"], n)) if math.isfinite(n) else "")
+            n = ideality_by_code.get(code(point), math.nan)
+            cells.append(number(ideal_width_mv(conditions["temp"], n, code(point))) if math.isfinite(n) else "")
         cells += ["failed" if point.failed else "ok", point.failure]
         writer.writerow(cells)
     return stream.getvalue()

@@ -15,6 +15,8 @@ FREQUENCY = 100e6
 CORNERS = ("tt", "ss_cold", "ff_hot")
 THRESHOLDS = (0.7, 1.1)
 STATES = (("OUT high", 0.1), ("OUT low", -0.1))
+# mode codes of the pair's V_DS table: code 0 and the two with one diode unit off
+VDS_CODES = (0, 2, 3)
 
 
 
@@ -62,15 +64,19 @@ end
 print op_ok"""
 
 
-def macro_deck(header: str, cells: Path, vth: float, offset: float, control: str, source: str = "") -> str:
+def macro_deck(header: str, cells: Path, vth: float, offset: float, control: str, source: str = "",
+               code: int = 0) -> str:
     return f"""duffel-trip node capacitance
 {header}
 .include {cells}
-.subckt duffel_trip_probe VDD VSS INP INM VREF PD OUT A B TAIL
+.subckt duffel_trip_probe VDD VSS INP INM VREF PD HYS0 HYS1 OUT A B TAIL
 xbias VDD VSS VREF PD IBIAS READY dt_bias
-* mode pins HYS0 and HYS1 tied to VSS: code 0, the specification's window
-xcore VDD VSS INP INM PD VSS VSS READY IBIAS OUT A B TAIL dt_core
+xcore VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT A B TAIL dt_core
 .ends duffel_trip_probe
+
+* mode code {code}
+vhys0 hys0 0 {{vdd*{code % 2}}}
+vhys1 hys1 0 {{vdd*{code // 2}}}
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
@@ -82,7 +88,7 @@ rinm inm_src inm 10k
 vinp inp_src 0 {vth + offset}
 rinp inp_src inp 1meg
 vpd pd 0 0
-xdut vdd vss inp inm vref pd out a b tail duffel_trip_probe
+xdut vdd vss inp inm vref pd hys0 hys1 out a b tail duffel_trip_probe
 xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
 {source}{control}.end
 """
@@ -93,7 +99,7 @@ def capacitance_deck(header: str, cells: Path, vth: float, offset: float, node: 
                       f"iac 0 {node} dc 0 ac 1\n")
 
 
-def pair_vds_deck(header: str, cells: Path, vth: float, vh_mv: float) -> str:
+def pair_vds_deck(header: str, cells: Path, vth: float, vh_mv: float, code: int = 0) -> str:
     """Operating point 0.2 mV past the static V_H, where only the high state is left."""
     control = f""".control
 set num_threads=1
@@ -103,7 +109,7 @@ let vds_mv = 1000*(v(a) - v(tail))
 print vds_mv
 .endc
 """
-    return macro_deck(header, cells, vth, (vh_mv + 0.2) / 1000, control)
+    return macro_deck(header, cells, vth, (vh_mv + 0.2) / 1000, control, code=code)
 
 
 def read_figure(output: str, name: str, need_op: bool = True) -> float:
@@ -150,13 +156,17 @@ def run_ngspice(deck: str, folder: Path, name: str) -> str:
     return result.stdout
 
 
+def run_folder(runs: Path, corner: str, code: int, vth: float) -> Path:
+    return runs / f"{corner}_hys_{float(code)}_vth_{vth}"
+
+
 def corner_files(runs: Path, corner: str) -> tuple[str, str]:
-    folder = runs / f"{corner}_vth_0.7"
+    folder = run_folder(runs, corner, 0, 0.7)
     run = (folder / "run.sp").read_text()
     if ".include cells.spice" not in run:
         raise MeasureError(f"{folder / 'run.sp'} does not include cells.spice")
     header = run[:run.index(".include cells.spice")]
-    header = re.sub(r"^\.param vth=.*\n", "", header, flags=re.MULTILINE)
+    header = re.sub(r"^\.param (vth|hys)=.*\n", "", header, flags=re.MULTILINE)
     return header, (folder / "cells.spice").read_text()
 
 
@@ -191,15 +201,18 @@ def main(argv: list[str] | None = None) -> int:
                         failures.append(f"{name}: {error}")
                         values.append("failed")
                 rows.append([corner, f"{vth} V", state, *values, "extracted" if extracted else "schematic"])
-            name = f"{corner}_{vth}_vds"
-            try:
-                vh_mv = read_vh((arguments.runs / f"{corner}_vth_{vth}" / "run.log").read_text())
-                output = run_ngspice(pair_vds_deck(header, probe.resolve(), vth, vh_mv), arguments.work / corner, name)
-                vds = f"{read_figure(output, 'vds_mv'):.1f}"
-            except (OSError, MeasureError) as error:
-                failures.append(f"{name}: {error}")
-                vh_mv, vds = float("nan"), "failed"
-            saturation.append([corner, f"{vth} V", f"{vh_mv:.2f}", vds, "extracted" if extracted else "schematic"])
+            for code in VDS_CODES:
+                name = f"{corner}_{vth}_code{code}_vds"
+                try:
+                    vh_mv = read_vh((run_folder(arguments.runs, corner, code, vth) / "run.log").read_text())
+                    deck = pair_vds_deck(header, probe.resolve(), vth, vh_mv, code)
+                    output = run_ngspice(deck, arguments.work / corner, name)
+                    vds = f"{read_figure(output, 'vds_mv'):.1f}"
+                except (OSError, MeasureError) as error:
+                    failures.append(f"{name}: {error}")
+                    vh_mv, vds = float("nan"), "failed"
+                saturation.append([corner, f"{vth} V", str(code), f"{vh_mv:.2f}", vds,
+                                   "extracted" if extracted else "schematic"])
 
     print("Node capacitance of A and B")
     print("===========================")
@@ -209,7 +222,7 @@ def main(argv: list[str] | None = None) -> int:
     print(f"    {arguments.command}")
     print()
     print("and then reads, for every corner and threshold of that run, the capacitance")
-    print("of A and B with 1 A of AC current at 100 MHz, INP 100 mV above or below INM,")
+    print("of A and B in mode code 0 with 1 A of AC current at 100 MHz, INP 100 mV above or below INM,")
     print("and the whole macro at its operating point (VR within 2 % of VREF).")
     print("C = Im(1/V) / (2 pi f). Devices and wiring are both counted.")
     print()
@@ -223,12 +236,14 @@ def main(argv: list[str] | None = None) -> int:
     print()
     print("The INP pair unit must stay saturated where the cell flips. Its V_DS is read")
     print("at the operating point with INP 0.2 mV above the static V_H of the same run,")
-    print("where only the high state is left. 4 U_T is 94 mV at 0 C and 117 mV at 70 C.")
+    print("where only the high state is left, in code 0 and in the two codes with one")
+    print("diode unit off (2 and 3), whose higher V_SG at the flip leaves the pair less")
+    print("headroom. 4 U_T is 94 mV at 0 C and 117 mV at 70 C.")
     print()
     print(".. list-table::")
     print("   :header-rows: 1")
     print()
-    for cells in [["corner", "vth", "static V_H (mV)", "V_DS of MP (mV)", "dt_core"], *saturation]:
+    for cells in [["corner", "vth", "code", "static V_H (mV)", "V_DS of MP (mV)", "dt_core"], *saturation]:
         print(f"   * - {cells[0]}")
         for cell in cells[1:]:
             print(f"     - {cell}")

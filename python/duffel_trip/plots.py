@@ -13,7 +13,7 @@ import matplotlib
 import matplotlib.pyplot as plt
 import matplotlib.ticker
 
-from .characterise import ideal_width_mv, ideality, read_table
+from .characterise import RATIO_BY_CODE, ideal_width_mv, ideality, read_table
 
 matplotlib.use("Agg")
 
@@ -101,14 +101,30 @@ def window_plot(table: Table, path: Path, key: str, xlabel: str, title: str, ext
 
 
 def hysteresis_temperature(table: Table, path: Path) -> None:
-    temperatures = table.column("temp")
-    n = ideality(temperatures, table.column("width_mv"))
-    line = [min(temperatures), max(temperatures)]
-
-    def ideal(upper) -> None:
-        upper.plot(line, [ideal_width_mv(t, n) for t in line], "k:", label=f"2 n U_T ln 2, n = {n:.3f} (fit)")
-
-    window_plot(table, path, "temp", "temperature (C)", "Hysteresis against temperature, tt, 1.8 V, INM = 0.9 V", ideal)
+    """Width and centre against temperature, one line per mode code."""
+    codes = sorted({int(float(row["hys"])) for row in table.rows}) if "hys" in table.rows[0] else [0]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 6), sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 1]})
+    for code in codes:
+        rows = [row for row in table.rows if int(float(row.get("hys", 0))) == code]
+        temperatures = [float(row["temp"]) for row in rows]
+        widths = [float(row["width_mv"]) for row in rows]
+        n = ideality(temperatures, widths, [code] * len(rows))
+        line = [min(temperatures), max(temperatures)]
+        color = f"C{code}"
+        upper.plot(temperatures, widths, "o-", color=color, label=f"code {code}, r_h = {RATIO_BY_CODE[code]:g}")
+        upper.plot(line, [ideal_width_mv(t, n, code) for t in line], ":", color=color,
+                   label=f"2 n U_T ln r_h, n = {n:.3f} (fit)")
+        lower.plot(temperatures, [float(row["centre_mv"]) for row in rows], "o-", color=color)
+    upper.set_ylabel("width V_H - V_L (mV)")
+    upper.set_title("Hysteresis against temperature, tt, 1.8 V, INM = 0.9 V")
+    upper.legend(fontsize=7, ncol=2)
+    upper.grid(alpha=0.3)
+    lower.set_ylabel("centre (mV)")
+    lower.set_xlabel("temperature (C)")
+    lower.grid(alpha=0.3)
+    footnote(figure, [table])
+    save(figure, path, footnote_lines([table]))
 
 
 def hysteresis_threshold(table: Table, path: Path) -> None:
