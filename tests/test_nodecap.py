@@ -3,16 +3,18 @@ import pytest
 from duffel_trip import nodecap
 
 CORE = """* extracted
-.subckt dt_core VDD VSS INP INM PD READY IBIAS OUT
+.subckt dt_core VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT
 X0 VDD a b VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5
 X1 VDD b a VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5
+X2 q0 x0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+X3 q1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 .ends
 """
 
 
 def test_nodes_become_ports():
     text = nodecap.expose_nodes(CORE)
-    assert ".subckt dt_core VDD VSS INP INM PD READY IBIAS OUT a b\n" in text
+    assert ".subckt dt_core VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT a b\n" in text
     assert text.count("X0 VDD a b") == 1
 
 
@@ -50,7 +52,7 @@ def test_known_capacitor_is_recovered(tmp_path, farads, expected):
 def test_tail_becomes_a_port_when_asked():
     core = CORE.replace("X1 VDD b a VDD", "X1 VDD b a VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5\nX2 tail INP a VSS")
     text = nodecap.expose_nodes(core, ("a", "b", "tail"))
-    assert ".subckt dt_core VDD VSS INP INM PD READY IBIAS OUT a b tail\n" in text
+    assert ".subckt dt_core VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT a b tail\n" in text
     with pytest.raises(nodecap.MeasureError, match="TAIL"):
         nodecap.expose_nodes(CORE, ("a", "b", "tail"))
 
@@ -69,3 +71,10 @@ def test_missing_or_broken_threshold_fails(log):
 
 def test_reads_the_threshold():
     assert nodecap.read_vh("width_mv = 44.7\nvh_mv = 22.316\n") == pytest.approx(22.316)
+
+
+def test_latched_code_is_held_at_zero(tmp_path):
+    text = nodecap.expose_nodes(CORE, ("a", "b", "q0", "q1"))
+    assert ".subckt dt_core VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT a b q0 q1\n" in text
+    deck = nodecap.capacitance_deck("* header", tmp_path / "cells.spice", 1.1, 0.1, "a")
+    assert "xcore VDD VSS INP INM PD VSS VSS READY IBIAS OUT A B TAIL VSS VSS dt_core" in deck

@@ -68,8 +68,11 @@ def macro_deck(header: str, cells: Path, vth: float, offset: float, control: str
 .include {cells}
 .subckt duffel_trip_probe VDD VSS INP INM VREF PD OUT A B TAIL
 xbias VDD VSS VREF PD IBIAS READY dt_bias
-* mode pins HYS0 and HYS1 tied to VSS: code 0, the specification's window
-xcore VDD VSS INP INM PD VSS VSS READY IBIAS OUT A B TAIL dt_core
+* mode pins HYS0 and HYS1 tied to VSS: code 0, the specification's window.
+* The latches take the code only while HOLD is high, which an operating point
+* never passes, so it may settle either latch either way; their outputs Q0 and
+* Q1 are tied to VSS too, which is what the latches hold in code 0.
+xcore VDD VSS INP INM PD VSS VSS READY IBIAS OUT A B TAIL VSS VSS dt_core
 .ends duffel_trip_probe
 
 vdd vdd 0 {{vdd}}
@@ -174,7 +177,7 @@ def main(argv: list[str] | None = None) -> int:
             extracted = "Cw" in cells
             probe = arguments.work / corner / "cells.spice"
             probe.parent.mkdir(parents=True, exist_ok=True)
-            probe.write_text(expose_nodes(cells, ("a", "b", "tail")))
+            probe.write_text(expose_nodes(cells, ("a", "b", "tail", "q0", "q1")))
         except (OSError, ValueError, MeasureError) as error:
             failures.append(f"{corner}: {error}")
             continue
