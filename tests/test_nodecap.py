@@ -6,6 +6,8 @@ CORE = """* extracted
 .subckt dt_core VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT
 X0 VDD a b VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5
 X1 VDD b a VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5
+X2 q0 x0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+X3 q1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 .ends
 """
 
@@ -76,3 +78,9 @@ def test_probe_deck_ties_the_mode_pins_by_code(tmp_path):
     assert "vhys0 hys0 0 {vdd*0}" in deck
     assert "vhys1 hys1 0 {vdd*1}" in deck
     assert nodecap.run_folder(tmp_path, "ss_cold", 3, 1.1).name == "ss_cold_hys_3.0_vth_1.1"
+    assert "xcore VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT A B TAIL HYS0 HYS1 dt_core" in deck
+
+
+def test_latch_outputs_become_ports():
+    text = nodecap.expose_nodes(CORE, ("a", "b", "q0", "q1"))
+    assert ".subckt dt_core VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT a b q0 q1\n" in text

@@ -71,7 +71,10 @@ def macro_deck(header: str, cells: Path, vth: float, offset: float, control: str
 .include {cells}
 .subckt duffel_trip_probe VDD VSS INP INM VREF PD HYS0 HYS1 OUT A B TAIL
 xbias VDD VSS VREF PD IBIAS READY dt_bias
-xcore VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT A B TAIL dt_core
+* The latches take the code only while HOLD is high, which an operating point
+* never passes, so either state may come out. Their outputs Q0 and Q1 are tied
+* to the mode pins, the state that they hold after a power-down in that code.
+xcore VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT A B TAIL HYS0 HYS1 dt_core
 .ends duffel_trip_probe
 
 * mode code {code}
@@ -184,7 +187,7 @@ def main(argv: list[str] | None = None) -> int:
             extracted = "Cw" in cells
             probe = arguments.work / corner / "cells.spice"
             probe.parent.mkdir(parents=True, exist_ok=True)
-            probe.write_text(expose_nodes(cells, ("a", "b", "tail")))
+            probe.write_text(expose_nodes(cells, ("a", "b", "tail", "q0", "q1")))
         except (OSError, ValueError, MeasureError) as error:
             failures.append(f"{corner}: {error}")
             continue
