@@ -93,11 +93,13 @@ set ring_west [expr {$core_left - 5.8}]
 set ring_east [expr {max($core_right, $bias_east) + 1.2}]
 set ring_north [expr {$bias_north + 1.2}]
 set edge [expr {$ring_south - 0.5}]
+set edge_north [expr {$ring_north + 0.5}]
 
 # pin columns, west to east
 set spine [expr {$ring_west + 2.0}]
+set stripe_width 1.6
 set pin_x(VDD) $spine
-set pin_x(VSS) [expr {$spine + 1.8}]
+set pin_x(VSS) [expr {$spine + 2.2}]
 set pin_x(INP) [lindex $core_pin(INP) 0]
 set pin_x(INM) [lindex $core_pin(INM) 0]
 set pin_x(VREF) [expr {[lindex $core_pin(INM) 0] + 2.3}]
@@ -140,7 +142,6 @@ foreach net {INP INM} {
     vroute m3 $x $channel $y 0.3
     via3 $x $channel
 }
-via3 $spine $channel
 
 # OUT, m1 in dt_core's output strip, jogs east of PD in the south channel
 lassign $core_pin(OUT) x y
@@ -186,20 +187,42 @@ hroute m3 $xb $pin_x(VREF) $level_low
 via3 $pin_x(VREF) $level_low
 rect m4 [expr {$pin_x(VREF) - 0.2}] $edge [expr {$pin_x(VREF) + 0.2}] $level_low
 
-# pins on m4 at the south edge
-rise m1 m4 $pin_x(VSS) $ring_south
+# Power stripes run the macro's full height on m4 west of both leaves, clear
+# of the A and B tracks, so that any m5 strap of a chip's grid crosses them.
+set half [expr {$stripe_width / 2}]
+foreach net {VDD VSS} {
+    rect m4 [expr {$pin_x($net) - $half}] $edge [expr {$pin_x($net) + $half}] $edge_north
+}
+via3 $spine $channel
+for {set y [expr {$channel + 4.0}]} {$y < $level_low - 1.0} {set y [expr {$y + 4.0}]} {
+    via3 $spine $y
+}
+via3 $spine $level_low
+foreach y [list $ring_south $pair_ring_y $ring_north] {
+    foreach dx {-0.4 0.4} {
+        rise m1 m4 [expr {$pin_x(VSS) + $dx}] $y
+    }
+}
+
+# signal pins on m4 at the south edge
 foreach net $pin_order {
     set x $pin_x($net)
-    if {$net ni {PD VREF}} {
+    if {$net ni {VDD VSS PD VREF}} {
         rect m4 [expr {$x - 0.2}] $edge [expr {$x + 0.2}] $channel
     }
 }
-# Each label covers its pin's metal from the edge to the channel, which the
-# LEF then takes as the pin.
+
+# Every label covers its pin's metal, the whole stripe for VDD and VSS and
+# the stub from the edge to the channel for the others, because the LEF
+# takes each pin from the metal under its label.
 foreach net $pin_order use {power ground signal signal signal signal signal} \
         class {inout inout input input input input output} {
     set x $pin_x($net)
-    setbox [expr {$x - 0.2}] $edge [expr {$x + 0.2}] $channel
+    if {$net in {VDD VSS}} {
+        setbox [expr {$x - $half}] $edge [expr {$x + $half}] $edge_north
+    } else {
+        setbox [expr {$x - 0.2}] $edge [expr {$x + 0.2}] $channel
+    }
     label $net c metal4
     port make
     port use $use
