@@ -14,7 +14,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_BENCHES := func hyst delay iq
 
-.PHONY: all netlist schematics layout layout-plot model sim crossings crossings-comparator crossings-cf nodecap characterise plots records test check venv clean
+.PHONY: all netlist schematics layout layout-plot model verilog sim crossings crossings-comparator crossings-cf nodecap characterise plots records test check venv clean
 
 all: netlist
 
@@ -82,6 +82,21 @@ $(OSDI): model/duffel_trip_va.va
 	mkdir -p $(@D)
 	rm -f $@
 	openvaf $< -o $@
+
+# Verilog stub for a digital top, built with and without the supply pins
+VERILOG_BUILDS := plain power
+VERILOG_FLAGS_plain :=
+VERILOG_FLAGS_power := -DUSE_POWER_PINS
+
+verilog: $(VERILOG_BUILDS:%=build/verilog/duffel_trip_tb_%.log)
+
+build/verilog/duffel_trip_tb_%.log: verilog/duffel_trip.v verilog/duffel_trip_tb.v
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall $(VERILOG_FLAGS_$*) -o build/verilog/duffel_trip_tb_$*.vvp verilog/duffel_trip_tb.v verilog/duffel_trip.v
+	vvp -n build/verilog/duffel_trip_tb_$*.vvp > $@.part 2>&1 || { cat $@.part; exit 1; }
+	grep -q '^PASS ' $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	@tail -n 2 $@ | head -n 1
 
 # main benches at typical
 sim: netlist layout venv
@@ -204,7 +219,7 @@ test: venv model
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs
-check: netlist schematics layout model test
+check: netlist schematics layout model verilog test
 	signoff lock
 	@status=0; \
 	for config in $(CONFIGS); do \
