@@ -215,7 +215,7 @@ plots: venv
 records: netlist layout model venv
 	$(PYTHON) -m duffel_trip.records
 
-test: venv model
+test: venv model layout
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs
