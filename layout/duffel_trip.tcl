@@ -6,7 +6,7 @@ set out_gds build/layout/duffel_trip.gds
 set out_lef build/layout/duffel_trip.lef
 
 # pins along the south edge, west to east
-set pin_order {VDD VSS INP INM VREF PD OUT}
+set pin_order {VDD VSS INP INM VREF PD HYS0 HYS1 OUT}
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -43,6 +43,17 @@ proc label_at {cell net} {
     return [list [magic::i2u $x] [magic::i2u $y]]
 }
 
+proc label_layer {cell net} {
+    load $cell
+    select top cell
+    findlabel $net
+    select clear
+    select area label
+    set layer [lindex [setlabel layer] 0]
+    select clear
+    return $layer
+}
+
 proc cell_bounds {cell} {
     load $cell
     select top cell
@@ -58,8 +69,11 @@ gds read $core_gds
 gds read $bias_gds
 set core [cell_bounds dt_core]
 set bias [cell_bounds dt_bias]
-foreach net {VSS INP INM PD READY IBIAS OUT} {
+foreach net {VSS INP INM PD READY IBIAS OUT HYS0 HYS1} {
     set core_pin($net) [label_at dt_core $net]
+}
+foreach net {HYS0 HYS1} {
+    set core_layer($net) [label_layer dt_core $net]
 }
 foreach net {VDD VSS VREF PD READY IBIAS} {
     set bias_pin($net) [label_at dt_bias $net]
@@ -104,7 +118,18 @@ set pin_x(INP) [lindex $core_pin(INP) 0]
 set pin_x(INM) [lindex $core_pin(INM) 0]
 set pin_x(VREF) [expr {[lindex $core_pin(INM) 0] + 2.3}]
 set pin_x(PD) [expr {[lindex $core_pin(PD) 0] + 1.2}]
-set pin_x(OUT) [expr {$pin_x(PD) + 4.4}]
+set pin_x(HYS0) [lindex $core_pin(HYS0) 0]
+set pin_x(HYS1) [lindex $core_pin(HYS1) 0]
+set pin_x(OUT) [expr {max($pin_x(PD) + 4.4, $pin_x(HYS1) + 2.0)}]
+
+# HYS0 and HYS1 drop straight from their labels, so the pins keep the port
+# order only while dt_core keeps its mode ports east of PD in that order.
+foreach {west east} {PD HYS0 HYS0 HYS1} {
+    if {$pin_x($east) - $pin_x($west) < 1.2} {
+        puts "Error: pin $east at x = $pin_x($east) is not east of $west at x = $pin_x($west)"
+        quit -noprompt
+    }
+}
 
 # The macro is drawn in dt_core's own frame and shifted so that its lower
 # left corner lands on the origin.
@@ -161,6 +186,20 @@ lassign $upper(PD) xb yb
 hroute m3 $x $xb $level_high
 vroute m3 $xb $level_high $yb
 
+# HYS0 and HYS1, from dt_core's mode ports straight down on m4
+foreach net {HYS0 HYS1} {
+    lassign $core_pin($net) x y
+    switch $core_layer($net) {
+        metal2 { rise m2 m4 $x $y }
+        metal3 { via3 $x $y }
+        default {
+            puts "Error: $net is labelled on $core_layer($net) in dt_core, not on metal2 or metal3"
+            quit -noprompt
+        }
+    }
+    vroute m4 $x $channel $y
+}
+
 # READY, from dt_bias to dt_core's hold switches
 lassign $core_pin(READY) x y
 rise m1 m4 $x $y
@@ -215,8 +254,8 @@ foreach net $pin_order {
 # Every label covers its pin's metal, the whole stripe for VDD and VSS and
 # the stub from the edge to the channel for the others, because the LEF
 # takes each pin from the metal under its label.
-foreach net $pin_order use {power ground signal signal signal signal signal} \
-        class {inout inout input input input input output} {
+foreach net $pin_order use {power ground signal signal signal signal signal signal signal} \
+        class {inout inout input input input input input input output} {
     set x $pin_x($net)
     if {$net in {VDD VSS}} {
         setbox [expr {$x - $half}] $edge [expr {$x + $half}] $edge_north
