@@ -25,6 +25,7 @@ Features
 * 1 MOhm source impedance on INP, threshold 0.7 to 1.1 V on INM
 * power-down below 1 nA, OUT held low, defined wake-up state
 * behavioural Verilog-A model for system simulation
+* Verilog stub for a digital top, with the LEF's pins in the LEF's order
 
 Pins
 ----
@@ -447,7 +448,7 @@ noise was not compared with the transistors.
 Layout
 ------
 
-The macro is a hard block of 79.55 x 101.365 um (8099 um^2), drawn in Magic
+The macro is a hard block of 79.55 x 102.66 um (8192 um^2), drawn in Magic
 from the PDK's device generators by ``layout/duffel_trip.tcl``, which places
 the two drawn leaves and wires them. ``make layout`` writes
 ``build/layout/duffel_trip.gds`` and ``build/layout/duffel_trip.lef`` (CLASS
@@ -460,8 +461,14 @@ macro.
 .. image:: plots/duffel_trip_layout.png
    :width: 80%
 
-Every pin is a 0.4 um wide strip of metal 4 that starts at the south edge
-(y = 0). x is the centre of the strip, from the macro's lower left corner.
+VDD and VSS are metal 4 stripes 1.6 um wide that run the macro's full height
+on its west side, so that every metal 5 strap of a chip's power grid crosses
+both and can drop vias onto them. The LEF gives them as USE POWER and USE
+GROUND. They stay west of both leaves and clear of dt_core's A and B tracks.
+Every other pin is a 0.4 um wide strip of metal 4 that starts at the south
+edge (y = 0). The pins follow the port order from west to east, and the LEF
+lists them in that order. x is the centre of the strip, from the macro's
+lower left corner.
 
 .. list-table::
    :header-rows: 1
@@ -473,12 +480,12 @@ Every pin is a 0.4 um wide strip of metal 4 that starts at the south edge
      - Use
    * - VDD
      - 2.205
-     - 1.70
-     - power
+     - 102.66
+     - power, 1.6 um wide
    * - VSS
-     - 4.005
-     - 1.70
-     - ground, also the substrate tap ring round the macro
+     - 4.405
+     - 102.66
+     - ground, 1.6 um wide, also the substrate tap ring round the macro
    * - INP
      - 7.685
      - 1.70
@@ -489,14 +496,22 @@ Every pin is a 0.4 um wide strip of metal 4 that starts at the south edge
      - signal
    * - VREF
      - 43.985
-     - 23.67
+     - 24.67
      - signal, the pin's metal runs on up into the macro
    * - PD
      - 51.795
      - 15.28
      - signal, the pin's metal runs on up into the macro
+   * - HYS0
+     - 70.685
+     - 8.75
+     - signal, the pin's metal runs on up to dt_core's mode latch
+   * - HYS1
+     - 72.485
+     - 3.92
+     - signal, the pin's metal runs on up to dt_core's mode latch
    * - OUT
-     - 56.195
+     - 74.485
      - 1.70
      - signal
 
@@ -514,6 +529,61 @@ mirrored pair and carry 21.0 and 20.7 fF of wiring. The leaves are also
 signed off on their own (``signoff run signoff/dt_bias.toml`` and
 ``signoff/dt_core.toml``), and every figure in this datasheet simulates
 their extractions.
+
+Verilog stub
+------------
+
+``verilog/duffel_trip.v`` stands in for the macro in a digital top. Its ports
+are the LEF's pins in the LEF's order, with VDD and VSS present only when
+``USE_POWER_PINS`` is defined (``inout``, as in the kit's own IP). INP, INM
+and VREF are ``input real`` ports, which Icarus accepts with ``-g2012``, and
+PD, HYS0, HYS1 and OUT are logic. VREF is read by nothing in the stub, since
+it sets only the bias current that the windows below already assume, and it
+stays a real port so that a mixed-signal bench can still drive it.
+
+OUT rises when INP - INM reaches V_H of the latched code and falls when it
+reaches V_L. The code 2 HYS1 + HYS0 is latched while PD is high and during the
+wake time after PD falls, so a code written while the macro runs waits for
+the next power-down. PD holds OUT low, and after PD falls OUT stays low and
+ignores INP until the wake time has passed. With power pins, OUT is unknown
+unless VDD is 1 and VSS is 0, and a supply that comes back starts a wake time
+of its own. The stub has no delay, offset or noise. Its parameters are the
+figures at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Parameter
+     - Default
+     - Source
+   * - VH0_MV, VL0_MV
+     - 23.2, -23.3 mV
+     - code 0, extracted macro at INM = 0.9 V (``hyst_threshold.csv``)
+   * - VH1_MV, VL1_MV
+     - 12.7, -12.7 mV
+     - code 1, estimate
+   * - VH2_MV, VL2_MV
+     - 38.0, -38.0 mV
+     - code 2, estimate
+   * - VH3_MV, VL3_MV
+     - 48.0, -48.0 mV
+     - code 3, estimate
+   * - WAKE_US
+     - 8.2 us
+     - wake-up time at tt (``wakeup.csv``)
+
+``make verilog`` compiles the stub and ``verilog/duffel_trip_tb.v`` with and
+without ``USE_POWER_PINS`` and runs the testbench, which is part of
+``make check``. It measures each code's window by sweeping INP in 0.05 mV
+steps and holds it to the table within 0.1 mV. It writes the mode pins
+10 us apart in both orders while the macro runs at INM + 18 mV with OUT low
+and at INM - 18 mV with OUT high, and expects OUT to stay put and code 0's
+window to remain until the next power-down. It also checks that PD pulls OUT
+low within 1 ns and holds it while INP crosses the window, that OUT stays low
+until 0.1 us before the wake time and is high 0.1 us after it, that a PD pulse
+inside the wake time starts it again, and that a code written during the wake
+time is taken. It prints PASS or stops with ``$fatal``.
 
 Application notes
 -----------------

@@ -403,11 +403,29 @@ them, and draws the rest in dt_core's frame, shifted so that the macro's
 lower left corner is the origin. READY, PD, VREF and IBIAS cross the
 leaves on m4 and jog on m3 in the channel. VDD runs on an m3 spine along
 the west side to dt_core's cell ring and to dt_bias, and VSS is a substrate
-tap ring around the macro with m1 ties to both leaves. The seven pins sit on
-m4 at the south edge in the order VDD VSS INP INM VREF PD OUT, and Magic
-writes the LEF with everything but the pins covered as an obstruction.
+tap ring around the macro with m1 ties to both leaves. The nine pins run
+west to east in the port order VDD VSS INP INM VREF PD HYS0 HYS1 OUT, and
+Magic writes the LEF with everything but the pins covered as an obstruction.
 The script finds every leaf pin by its label, so a leaf may move its pins
 along the same edge.
+
+VDD and VSS are 1.6 um m4 stripes over the macro's full height, between the
+ring's west side and dt_core, so that a chip's m5 straps cross them wherever
+they fall. Both sit on the west side, so that they reach the south edge
+ahead of INP as the port order has them, and A and B stay clear of them
+there. The east side would also have met the hold capacitor and Cc, whose
+top plates are m4. VDD drops onto the m3 spine every 4 um from the south
+channel to the channel between the leaves, and VSS onto the ring's south and
+north sides and the pair ring's tie through pairs of via stacks. Each label covers its whole
+stripe. Magic writes the LEF's PIN entries in the order of the port indices,
+not by name or place, and the script makes the ports in the macro's order.
+
+HYS0 and HYS1 go straight down on m4 from dt_core's mode ports (m3 pads under
+the hold capacitor) to the south edge, so OUT's pin moves east of them and its
+m3 jog in the channel runs under both. The script reads the layer of each
+mode label and stops with an error if a label is on another layer, or if the
+pins would not follow PD from west to east, since the straight drops keep
+the port order only while dt_core keeps those ports in that order.
 
 Failures met:
 
@@ -423,6 +441,15 @@ Failures met:
   pin as the one tile under its label, and VSS's pin came out 0.4 x 0.34 um
   because a via pad split its metal. Each label now covers its pin's metal
   from the edge to the channel, and every pin is at least 1.7 um long.
+* **A planted fault that no longer applied.** ``input_pins_exchanged`` is a
+  patch with context, and moving VSS's column for the stripes broke its
+  context. It was made again against the new pin columns, and the fault
+  run checks that it still fails lvs.
+* **The Verilog stub's code unknown at release.** The mode latch and OUT were
+  ``always @*`` blocks, and Icarus raises no event for a variable's declared
+  value, so with the mode pins left at 0 from time zero the latch never ran
+  and code 0's window read as unknown. Both are ``always_latch`` now, which
+  runs once at time zero.
 
 Width over mismatch
 -------------------

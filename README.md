@@ -41,11 +41,23 @@ and the macro are drawn by Magic scripts from the PDK's device generators
 (`layout/dt_bias.tcl`, `layout/dt_core.tcl` and `layout/duffel_trip.tcl`,
 with the drawing helpers that they share in `layout/draw.tcl`), and every
 row below simulates Magic's extraction of both leaves. The macro measures
-79.55 x 101.37 um (8099 um2 by signoff's count), and Magic writes its LEF
+79.55 x 102.66 um (8192 um2 by signoff's count), and Magic writes its LEF
 (`build/layout/duffel_trip.lef`) beside its GDS. The Verilog-A model
 `model/duffel_trip_va.va`, fitted to the transistors at every corner by the
 model bench, is described in `doc/model.rst`. The datasheet for integrators
 is `doc/datasheet.rst`.
+
+A digital top instantiates the macro through `verilog/duffel_trip.v`, a
+behavioural stub with the LEF's pins in the LEF's order and VDD and VSS under
+`ifdef USE_POWER_PINS`, as the kit's own IP has them. INP, INM and VREF are
+`real` inputs. OUT switches at each code's V_H and V_L at tt (one parameter
+table in the module's header), the code is taken only while PD is high or
+during the wake time after it falls, and PD and the wake time hold OUT low.
+VREF is a real input only so that the pin keeps its analog type, since the
+stub's windows already assume the bias that it sets. `make verilog` runs the
+testbench `verilog/duffel_trip_tb.v` on builds with and without the supply
+pins, and `tests/test_pins.py` checks that the built LEF,
+`spice/duffel_trip.spice` and the stub give the same pins in the same order.
 
 ![duffel_trip layout](doc/plots/duffel_trip_layout.png)
 
@@ -57,9 +69,11 @@ IBIAS. Its cell row holds the twelve 3/0.68 pfet units of the hysteresis
 cell with M01 and MA, interdigitated about its centre, the input pair under
 it is common-centroid, and the inverters, switches and hold capacitor are
 in the strip at the right. A substrate tap ring on VSS runs round the
-macro, VDD comes up an m3 spine on the west side, and the seven pins sit on
-metal 4 along the south edge in the order VDD, VSS, INP, INM, VREF, PD,
-OUT. The leaves alone are in `doc/plots/dt_bias_layout.png` and
+macro and VDD comes up an m3 spine on the west side. VDD and VSS are also
+1.6 um metal 4 stripes over the macro's full height on the west side, where
+a chip's power grid can reach them, and the other pins sit on metal 4 along
+the south edge, so that all nine run west to east in the port order VDD,
+VSS, INP, INM, VREF, PD, HYS0, HYS1, OUT. The leaves alone are in `doc/plots/dt_bias_layout.png` and
 `doc/plots/dt_core_layout.png`.
 
 ## Results
@@ -133,9 +147,9 @@ The drawn blocks as signed off:
 | dt_core size, wiring | 72.14 x 20.10 um (1459 um2), 173.2 fF | same |
 | wiring capacitance of dt_core's A and B | 21.0 fF and 20.7 fF | `signoff extract signoff/dt_core.toml dt_core` |
 | node capacitance, A and B, devices and wiring | 80 to 97 fF at tt, 78 to 115 fF over the corners | `make nodecap` (`doc/node_capacitance.rst`) |
-| duffel_trip drc, lvs | 0 errors, 127 devices and 7 ports match | `signoff run signoff/duffel_trip_macro.toml` |
-| duffel_trip LEF | size 79.55 by 101.365 um, 7 pins, every piece of metal under a PIN or OBS | same |
-| duffel_trip area, wiring | 8099 um2, 612.8 fF | same |
+| duffel_trip drc, lvs | 0 errors, 157 devices and 9 ports match | `signoff run signoff/duffel_trip_macro.toml` |
+| duffel_trip LEF | size 79.55 by 102.66 um, 9 pins, VDD USE POWER and VSS USE GROUND, every piece of metal under a PIN or OBS | same |
+| duffel_trip area, wiring | 8192 um2, 694.9 fF | same |
 
 Each configuration also plants a layout fault that its lvs catches:
 `mirror_unit_on_tail` (dt_bias), `pair_row_typo` (dt_core) and
@@ -223,10 +237,11 @@ the comparator's delay against ramp rate are in `doc/characterisation/`
 
 ```
 make sim        # func, hyst, delay and iq at tt on the drawn leaves, with a short table
-make check      # netlists, schematics, layout, model, pytest, signoff lock, signoff run on each configuration, pending
+make check      # netlists, schematics, layout, model, Verilog stub, pytest, signoff lock, signoff run on each configuration, pending
 make model      # build/model/duffel_trip_va.osdi from model/duffel_trip_va.va (OpenVAF)
 make layout     # build/layout/dt_bias.gds, dt_core.gds, and duffel_trip.gds with duffel_trip.lef
 make layout-plot  # doc/plots/*_layout.png from the GDS files
+make verilog    # the Verilog stub's testbench under Icarus, with and without USE_POWER_PINS
 make crossings  # shortest block benches at the crossing corners, into doc/crossings.rst and doc/crossings_cf.rst
 make nodecap    # A and B capacitance of the drawn core, into doc/node_capacitance.rst
 make characterise  # sweeps and the model's records, into doc/characterisation/, doc/records/ and doc/plots/ (SWEEP_JOBS=N cores a sweep, 2 by default)
@@ -262,6 +277,7 @@ minutes on 8 cores), of which the oscillator's configuration takes about
 | netgen, KLayout | LVS and DRC inside signoff, KLayout's Python module for the layout plots |
 | sky130A under `$PDK_ROOT` | device models, device generators and the sky130_fd_sc_hd cells |
 | Python 3.11 with numpy, scipy, matplotlib, pytest | raw-file reading, measurements, tests |
+| Icarus Verilog (iverilog -g2012) | the Verilog stub and its testbench |
 | GNU make, patch | the build and the planted faults |
 
 `signoff` is the project's sign-off tool, and only a run whose last line reads
