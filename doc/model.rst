@@ -15,6 +15,12 @@ centred on V_os. OUT switches when s passes zero. For example, the fit at tt
 sets V_s = 43.04 mV, whose folds are 45.9 mV apart, and the hyst deck reads
 46.54 mV on the model because the deck's sweep adds the model's own lag.
 
+The model holds code 0's window only. Its wrapper
+(``spice/duffel_trip_model.spice``) has the mode pins HYS0 and HYS1, so that a
+deck runs on either view, but leaves them unread. A system simulation of
+another code sets k and V_s by hand: the window scales as ln r_h, with r_h
+1.5, 3 and 4 in codes 1, 2 and 3.
+
 How it works
 ------------
 
