@@ -18,8 +18,8 @@ sets V_s = 43.04 mV, whose folds are 45.9 mV apart, and the hyst deck reads
 The model holds code 0's window only. Its wrapper
 (``spice/duffel_trip_model.spice``) has the mode pins HYS0 and HYS1, so that a
 deck runs on either view, but leaves them unread. A system simulation of
-another code sets k and V_s by hand: the window scales as ln r_h, with r_h
-1.5, 3 and 4 in codes 1, 2 and 3.
+another code can scale V_s by hand with the window, which goes as ln r_h
+(r_h is 1.5, 3 and 4 in codes 1, 2 and 3).
 
 How it works
 ------------
