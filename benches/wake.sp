@@ -6,7 +6,8 @@ duffel-trip wake: PD release below the window and inside it
 * thresholds at INP from INM, replaced by the measured ones before the second run
 .param vh=0.02 vl=-0.02
 .param below={vth+vl-0.05} cross={vth+vh+0.02} inside={vth+vh-0.01}
-.param sweep_lo={vth-0.045} sweep_hi={vth+0.045}
+* INP rests at sweep_lo, and the swept runs reach INM +- 80 mV for code 3's window
+.param sweep_lo={vth-0.045} reach=0.08
 
 * supplies and references
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -19,7 +20,7 @@ rinm inm_src inm 10k
 
 * first run, PD low: V_H and V_L at 0.1 mV/us, reached quickly from INM +- 5 mV
 * because a faster sweep reads the window several mV wide
-vsweep sweep 0 pwl(0 {sweep_lo} 60u {sweep_lo} 65u {vth+0.005} 465u {sweep_hi} 470u {vth-0.005} 870u {sweep_lo})
+vsweep sweep 0 pwl(0 {sweep_lo} 60u {sweep_lo} 65u {vth+0.005} 815u {vth+reach} 820u {vth-0.005} 1570u {vth-reach})
 
 * second run, PD low: static V_H and V_L at 0.01 mV/us, from 5 mV short of the swept ones
 .param up_from=0 down_from=0 span=0.007
@@ -59,13 +60,13 @@ save v(inp) v(inm) v(out) v(vdd)
 * the pair's C_gd and kicks INP by several mV through its 1 MOhm source.
 
 * swept thresholds
-tran 0.1u 870u 0 1u
-meas tran vdd_end find v(vdd) at=870u
+tran 0.1u 1570u 0 1u
+meas tran vdd_end find v(vdd) at=1560u
 let half = vdd_end/2
 let t_h = -1
 let t_l = -1
 meas tran t_h when v(out)=$&half rise=1 from=60u
-meas tran t_l when v(out)=$&half fall=1 from=465u
+meas tran t_l when v(out)=$&half fall=1 from=815u
 if t_h < 0 or t_l < 0
   echo "wake: OUT did not switch during the threshold sweep"
   quit 1

@@ -7,7 +7,8 @@ duffel-trip wakeup: wake-up time after PD release and PD entry time
 * thresholds at INP from INM, replaced by the measured static ones
 .param vh=0.02 vl=-0.02
 .param below={vth+vl-0.05} cross={vth+vh+0.02}
-.param sweep_lo={vth-0.045} sweep_hi={vth+0.045}
+* INP rests at sweep_lo, and the swept runs reach INM +- 80 mV for code 3's window
+.param sweep_lo={vth-0.045} reach=0.08
 
 * release runs: PD released at 10 us, the crossing crossing_wait later,
 * PD asserted again 10 us after the crossing
@@ -26,7 +27,7 @@ vinm inm_src 0 {vth}
 rinm inm_src inm 10k
 
 * first run: swept V_H and V_L at 0.1 mV/us, from INM +- 5 mV
-vsweep sweep 0 pwl(0 {sweep_lo} 60u {sweep_lo} 65u {vth+0.005} 465u {sweep_hi} 470u {vth-0.005} 870u {sweep_lo})
+vsweep sweep 0 pwl(0 {sweep_lo} 60u {sweep_lo} 65u {vth+0.005} 815u {vth+reach} 820u {vth-0.005} 1570u {vth-reach})
 
 * second run: static V_H and V_L at 0.01 mV/us, from 5 mV short of the swept ones
 .param up_from=0 down_from=0 span=0.007
@@ -76,15 +77,15 @@ let pd_entry_us = 1000
 
 * swept thresholds
 save v(vdd) v(inp) v(inm) v(out)
-tran 0.1u 870u 0 1u
+tran 0.1u 1570u 0 1u
 let half = vecmax(v(vdd))/2
 let input = v(inp) - v(inm)
 let start = vecmax(v(out)*(time ge 55u)*(time le 65u))
-let top = vecmin(v(out)+10*((time lt 460u)+(time gt 470u)))
-let finish = vecmax(v(out)*(time ge 865u))
+let top = vecmin(v(out)+10*((time lt 810u)+(time gt 820u)))
+let finish = vecmax(v(out)*(time ge 1565u))
 if start lt half and top gt half and finish lt half
   meas tran swept_rise when v(out)=$&half rise=1 from=65u
-  meas tran swept_fall when v(out)=$&half fall=1 from=470u
+  meas tran swept_fall when v(out)=$&half fall=1 from=820u
   let swept_rise = swept_rise - 2u
   let swept_fall = swept_fall - 2u
   meas tran upper_swept find input at=$&swept_rise
