@@ -202,9 +202,9 @@ BENCHES = {"biasstart": biasstart, "func": func}
 
 
 def main(argv=None) -> int:
-    from . import oscillator
+    from . import modes, oscillator
 
-    benches = {**BENCHES, **oscillator.BENCHES}
+    benches = {**BENCHES, **oscillator.BENCHES, **modes.BENCHES}
     arguments = sys.argv[1:] if argv is None else list(argv)
     if len(arguments) != 1 or arguments[0] not in benches:
         print(f"usage: python -m duffel_trip.post {{{'|'.join(benches)}}}", file=sys.stderr)
