@@ -3,7 +3,7 @@ import pytest
 from duffel_trip import nodecap
 
 CORE = """* extracted
-.subckt dt_core VDD VSS INP INM PD READY IBIAS OUT
+.subckt dt_core VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT
 X0 VDD a b VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5
 X1 VDD b a VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5
 .ends
@@ -12,7 +12,7 @@ X1 VDD b a VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5
 
 def test_nodes_become_ports():
     text = nodecap.expose_nodes(CORE)
-    assert ".subckt dt_core VDD VSS INP INM PD READY IBIAS OUT a b\n" in text
+    assert ".subckt dt_core VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT a b\n" in text
     assert text.count("X0 VDD a b") == 1
 
 
@@ -50,7 +50,7 @@ def test_known_capacitor_is_recovered(tmp_path, farads, expected):
 def test_tail_becomes_a_port_when_asked():
     core = CORE.replace("X1 VDD b a VDD", "X1 VDD b a VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5\nX2 tail INP a VSS")
     text = nodecap.expose_nodes(core, ("a", "b", "tail"))
-    assert ".subckt dt_core VDD VSS INP INM PD READY IBIAS OUT a b tail\n" in text
+    assert ".subckt dt_core VDD VSS INP INM PD HYS0 HYS1 READY IBIAS OUT a b tail\n" in text
     with pytest.raises(nodecap.MeasureError, match="TAIL"):
         nodecap.expose_nodes(CORE, ("a", "b", "tail"))
 
