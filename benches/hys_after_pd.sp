@@ -35,15 +35,15 @@ vphase phase 0 pwl(0 0 60u 0 60.01u 1 100u 1 100.01u 2 300u 2 300.01u 3 400u 3 4
 xdut vdd vss inp inm vref pd hys0 hys1 out duffel_trip
 xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
 
-* Steps of at most 0.1 us while HOLD falls, after the supply ramp and after the
+* Steps of about 0.1 us while HOLD falls, after the supply ramp and after the
 * release, set by the corners of a pulse train that drives nothing. With 1 us
-* steps a mode latch can settle in its other state within the one step in
-* which HOLD_B and HOLD_D switch, and the window read is then another code's.
+* steps under Gear integration, latch 0 settled in its other state in the one
+* step in which HOLD_B and HOLD_D switched, and code 1 read as code 0.
 vguard_ramp guard_ramp 0 pulse(0 1 10u 10n 10n 230n 500n 70)
 vguard_release guard_release 0 pulse(0 1 300u 10n 10n 230n 500n 70)
 
-* Gear integration, because the trapezoidal rule can ring a mode latch over in
-* the step in which OUT flips.
+* Gear integration, because the trapezoidal rule rang a mode latch over in the
+* step in which OUT flipped (hyst, one run over mismatch).
 .option method=gear
 
 .control

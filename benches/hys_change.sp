@@ -41,14 +41,14 @@ vphase phase 0 pwl(0 0 60u 0 60.01u 1 830u 1 830.01u 2 1060u 2 1060.01u 3
 xdut vdd vss inp inm vref pd hys0 hys1 out duffel_trip
 xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
 
-* Steps of at most 0.1 us while HOLD falls after the supply ramp, set by the
-* corners of a pulse train that drives nothing. With 1 us steps a mode latch
-* can settle in its other state within the one step in which HOLD_B and HOLD_D
-* switch.
+* Steps of about 0.1 us while HOLD falls after the supply ramp, set by the
+* corners of a pulse train that drives nothing. With 1 us steps under Gear
+* integration, a mode latch can settle in its other state in the one step in
+* which HOLD_B and HOLD_D switch.
 vguard_ramp guard_ramp 0 pulse(0 1 10u 10n 10n 230n 500n 70)
 
-* Gear integration, because the trapezoidal rule can ring a mode latch over in
-* the step in which OUT flips.
+* Gear integration, because the trapezoidal rule rang a mode latch over in the
+* step in which OUT flipped (hyst, one run over mismatch).
 .option method=gear
 
 .control
