@@ -333,6 +333,25 @@ Benches
   from all nodes at zero and which the decks reach with the supply still at
   zero. The model now blends its drive with tanh(VDD / 0.1 V), so that it is
   held low and draws nothing at zero supply, and the warnings are gone.
+* **Mode latch in its other state after one time step.** Once dt_core had
+  its mode latches, the first 30-sample runs of hyst on the schematic read
+  width_spread at 17.7 mV at tt, and width_spread_code1 gave no value or a
+  figure under 10 mV. In those runs a latch changed state with nothing
+  physical to move it. With 1 us steps ngspice settles a latch within one
+  step as if it had no memory, and a Newton step can land it in its other
+  state. Under the trapezoidal rule this happened while HOLD fell after the
+  supply ramp (code 1 read as code 0 in three of 90 runs) and once in the
+  step in which OUT flipped, where the solution rang. Under Gear it happened
+  while HOLD fell in about one run in thirty, and twice in 234 runs at the
+  cell's fold. The trapezoidal runs that went wrong read the right window
+  with 0.5 us steps throughout. hyst now takes steps of at most 0.5 us while
+  HOLD falls, from the corners of a pulse train that drives nothing, and
+  makes a pair of runs once more with 0.5 us steps when it reads no
+  consistent window (one run in 234 needed it). The code 0 widths at the
+  corners moved by at most 0.021 mV against the deck without these
+  measures. hys_change and hys_after_pd use Gear with steps of about 0.1 us
+  after the ramp and after each release, because with 1 us Gear steps code 1
+  written during PD read as code 0.
 
 Drawn bias generator
 --------------------
