@@ -150,6 +150,66 @@ ngspice drops the temperature coefficient of res_xhigh_po, so silicon will
 have R about 6 % higher at 0 C and 11 % lower at 70 C than simulated, and every
 current and delay moves with it.
 
+## Hysteresis modes
+
+The mode pins HYS1 and HYS0 switch one unit per side out of the hysteresis
+cell, so the code 2 HYS1 + HYS0 sets r_h and with it the window. Both pins at
+VSS give code 0, the specification's window. dt_core takes the pins into two
+latches only while HOLD is high (PD, or the bias not yet ready after a ramp
+or a release). A code written while the macro runs therefore waits for the
+next power-down, and the macro wakes in the new code with OUT low.
+
+| HYS1 HYS0 | code | units per side, diode : cross | r_h | static width at tt, vth 0.7 and 1.1 V |
+|---|---|---|---|---|
+| 0 0 | 0 | 2 : 4 | 2 | 46.9 and 46.0 mV |
+| 0 1 | 1 | 2 : 3 | 1.5 | 25.7 and 25.1 mV |
+| 1 0 | 2 | 1 : 3 | 3 | 76.4 and 75.2 mV |
+| 1 1 | 3 | 1 : 4 | 4 | 97.3 and 95.9 mV |
+
+Every bench takes the code as the parameter `hys`, and each code whose bounds
+differ has a row of its own, because one row over three codes would pass two
+codes exchanged. The figures below come from `signoff sim
+signoff/duffel_trip.toml BENCH --schematic`, on the LVS netlists of both
+leaves without wire loads, because dt_core's layout with the mode latches is
+not drawn yet. The extracted core will read them a little wider and slower.
+
+| row | bench, where | limit | worst on the schematic |
+|---|---|---|---|
+| hysteresis_code1 | hyst, every corner, vth 0.7 and 1.1 V | 15 to 40 mV | 22.72 mV at ss_cold, 29.14 mV at ff_hot |
+| hysteresis_code2 | same | 55 to 100 mV | 69.20 mV at ss_cold, 84.72 mV at ff_hot |
+| hysteresis_code3 | same | 70 to 125 mV | 88.53 mV at ss_cold, 107.69 mV at ff_hot |
+| width_spread_code1, mean - 3 sigma of 30 samples | hyst, code 1, every corner, vth 1.1 V | at least 10 mV | 13.34 mV at ss_cold |
+| delay_rise_codes, delay_fall_codes | delay, codes 1 to 3, tt, vth 0.7 and 1.1 V | at most 5 us | 1.29 us |
+| supply_current_codes | iq, codes 1 to 3, tt | at most 350 nA | 298.3 nA in code 1, 297.4 nA in codes 2 and 3 |
+| powerdown_current_codes | pd, codes 1 to 3, ff_hot | at most 10 nA | 2.19 nA |
+| function_codes | func, codes 1 to 3, every corner, vth 0.7 and 1.1 V | 1 | 1 in all 18 runs |
+| hys_change | hys_change, every corner | 1 | 1, OUT within 2e-5 % of VDD, window within 0.09 mV |
+| hys_after_pd_code1, _code2, _code3 | hys_after_pd, every corner | each code's width bounds | 24.2 to 29.7, 71.0 to 84.4 and 90.2 to 107.3 mV |
+
+hys_change powers up in code 0 and reads the window with a 0.2 mV/us sweep to
+INM +- 80 mV. With INP at INM + 18 mV and OUT low, it then writes the pins 10
+us apart, from 0 to 3 and back, HYS0 first and then HYS1 first, so the pins
+pass through codes 1 and 2. It sets OUT high, moves INP to INM - 18 mV and
+writes them again, ending at code 3. A second sweep must read code 0's
+window again. The row reads 1 when OUT stayed within 10 % of VDD of its level
+and both thresholds are within 2 mV of the first reading. hys_after_pd
+powers up in code 0 with OUT high, writes the code during PD and releases
+with INP at INM + 5 mV. Its width reads 0 unless OUT stays under 10 % of VDD
+until the sweep. Both measurements are in `python/duffel_trip/modes.py`.
+wake and wakeup also sweep to INM +- 80 mV, so they find code 3's window.
+
+The planted fault `latches_open_while_running` makes the latches
+transparent while HOLD is low. On a copy of the schematic with that change,
+hys_change read 0 at every corner, because OUT rose 2 us after HYS0 was
+written first with INP at INM + 18 mV, and the second sweep found code 3's
+threshold.
+
+The power-down current at ff_hot rose from 0.19 nA to 2.2 nA on the
+schematic with the mode logic. Most of it (1.95 nA) flows through MXEP, the
+decode's pfet between Q0_B and XOFF, which is off but only 0.15 um long. A
+trial with L = 0.5 um on the four decode devices read 0.25 nA in every
+code. That change is not made here.
+
 ## C-to-F oscillator
 
 `duffel_trip_cf` turns the comparator into a capacitance-to-frequency
