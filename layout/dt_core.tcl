@@ -12,7 +12,8 @@ set size(inv)    {0.42 0.5}   ;# MYP MYN MOP MON MPDP MPDN MHIP MHIN
 set size(hold)   {0.42 1}     ;# MHR MHP MHS MTOFF
 set size(down)   {0.5 1}      ;# MDD M02
 set size(switch) {0.42 0.15}  ;# MCLY
-set size(gate)   {0.42 0.15}  ;# MIkN MIkP MKkN MKkP MXEN MXEP MXON MXOP
+set size(gate)   {0.42 0.15}  ;# MIkN MIkP MKkN MKkP
+set size(decode) {0.42 0.5}   ;# MXEN MXEP MXON MXOP
 set size(outclamp) {0.42 0.35} ;# MCLO, nfet_01v8_lvt
 set size(cap)    {5 5}        ;# CHOLD
 
@@ -95,6 +96,7 @@ foreach {model group options} {
     pfet_01v8 mode {topc 0 viasrc 0 viadrn 0} pfet_01v8 mode {botc 0 viasrc 0 viadrn 0}
     pfet_01v8 inv {botc 0} pfet_01v8 inv {topc 0} nfet_01v8 inv {topc 0} nfet_01v8 inv {botc 0}
     pfet_01v8 gate {botc 0} pfet_01v8 gate {topc 0} nfet_01v8 gate {topc 0} nfet_01v8 gate {botc 0}
+    pfet_01v8 decode {botc 0} pfet_01v8 decode {topc 0} nfet_01v8 decode {topc 0} nfet_01v8 decode {botc 0}
 } {
     device $model {*}[dims $group] $options
 }
@@ -705,14 +707,14 @@ set mode_columns(a) {
     2 HOLD_D {gate Q0 X0}       {gate HYS0 X0}
     3 X0     {inv VDD Q0_B}     {inv VSS Q0_B}
     4 Q0_B   {inv VDD Q0}       {inv VSS Q0}
-    5 Q1     {gate Q0 XOFF}     {gate Q0_B XOFF}
+    5 Q1     {decode Q0 XOFF}   {decode Q0_B XOFF}
 }
 set mode_columns(b) {
     1 HOLD_B {gate X1 HYS1}     {gate X1 Q1}
     2 HOLD_D {gate Q1 X1}       {gate HYS1 X1}
     3 X1     {inv VDD Q1_B}     {inv VSS Q1_B}
     4 Q1_B   {inv VDD Q1}       {inv VSS Q1}
-    5 Q1_B   {gate Q0_B XOFF}   {gate Q0 XOFF}
+    5 Q1_B   {decode Q0_B XOFF} {decode Q0 XOFF}
 }
 # a: MHDP/MHDN, MI0P/MK0N, MK0P/MI0N, MX0P/MX0N, MQ0P/MQ0N, MXOP/MXEN
 # b: MI1P/MK1N, MK1P/MI1N, MX1P/MX1N, MQ1P/MQ1N, MXEP/MXON

@@ -24,6 +24,9 @@ SWITCH = (0.42, 0.15)
 # the 70 nA of a diode unit
 MODE_SWITCH = (1.5, 0.15)
 GATE = (0.42, 0.15)
+# xor gates: one is always off between Q0 and Q0_B, and at L 0.15 it leaks
+# about 2 nA at ff_hot, ten times the rest of the macro in PD
+DECODE = (0.42, 0.5)
 
 groups = []
 
@@ -108,10 +111,10 @@ group("mode latches", 4200, 0, latch)
 group("mode decode", 4900, 0, [
     ("MHDP", PFET, ("HOLD_D", "HOLD_B", "VDD", "VDD"), INV, "HOLD again with a sharp edge, so HOLD's own load stays as it is"),
     ("MHDN", NFET, ("HOLD_D", "HOLD_B", "VSS", "VSS"), INV, "L 0.5 to match its pfet"),
-    ("MXEN", NFET, ("XOFF", "Q1", "Q0_B", "VSS"), GATE, "XOFF = Q1 xor Q0: Q0_B while Q1 is high"),
-    ("MXEP", PFET, ("XOFF", "Q1_B", "Q0_B", "VDD"), GATE, "XOFF = Q1 xor Q0: Q0_B while Q1 is high"),
-    ("MXON", NFET, ("XOFF", "Q1_B", "Q0", "VSS"), GATE, "XOFF = Q1 xor Q0: Q0 while Q1 is low"),
-    ("MXOP", PFET, ("XOFF", "Q1", "Q0", "VDD"), GATE, "XOFF = Q1 xor Q0: Q0 while Q1 is low"),
+    ("MXEN", NFET, ("XOFF", "Q1", "Q0_B", "VSS"), DECODE, "XOFF = Q1 xor Q0: Q0_B while Q1 is high"),
+    ("MXEP", PFET, ("XOFF", "Q1_B", "Q0_B", "VDD"), DECODE, "XOFF = Q1 xor Q0: Q0_B while Q1 is high"),
+    ("MXON", NFET, ("XOFF", "Q1_B", "Q0", "VSS"), DECODE, "XOFF = Q1 xor Q0: Q0 while Q1 is low"),
+    ("MXOP", PFET, ("XOFF", "Q1", "Q0", "VDD"), DECODE, "XOFF = Q1 xor Q0: Q0 while Q1 is low"),
 ])
 group("wire loads", 5600, 0, [
     ("CWA", WIRE, ("A", "VSS"), "5f", "estimated wire load"),
