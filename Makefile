@@ -145,18 +145,16 @@ crossings-cf: netlist layout venv
 	$(call crossings_run,$(CF_CROSSINGS),$(CF_CROSSING_BENCHES),build/crossings_cf,doc/crossings_cf.rst)
 
 # node capacitance of A and B on the drawn core, outside CI, and the pair's
-# V_DS at the flip in codes 0, 2 and 3. The wide codes miss code 0's rows by
-# design, so their run's exit status is not used; nodecap fails on any run
-# whose threshold it can't read.
-NODECAP_SIM := signoff sim $(CONFIG) hyst --corner tt,ss_cold,ff_hot --at hys=0 --samples 0 -j 2 --out build/nodecap/runs
-NODECAP_SIM_WIDE := signoff sim $(CONFIG) hyst --corner tt,ss_cold,ff_hot --at hys=2,3 --samples 0 -j 2 --out build/nodecap/wide
+# V_DS at the flip in codes 0, 2 and 3. A run with --at hys judges every
+# code's row at each code of the run, so rows miss by design and the exit
+# status is not used; nodecap fails on any run whose threshold it can't read.
+NODECAP_SIM := signoff sim $(CONFIG) hyst --corner tt,ss_cold,ff_hot --at hys=0,2,3 --samples 0 -j 2 --out build/nodecap/runs
 
 nodecap: netlist layout venv
 	rm -rf build/nodecap
-	$(NODECAP_SIM) > build/nodecap.log 2>&1 || { tail -n 20 build/nodecap.log; exit 1; }
-	-$(NODECAP_SIM_WIDE) > build/nodecap_wide.log 2>&1
-	$(PYTHON) -m duffel_trip.nodecap --runs build/nodecap/runs/spec/hyst --wide build/nodecap/wide/spec/hyst \
-	  --work build/nodecap/ac --command "$(NODECAP_SIM)" --wide-command "$(NODECAP_SIM_WIDE)" > doc/node_capacitance.rst
+	-$(NODECAP_SIM) > build/nodecap.log 2>&1
+	$(PYTHON) -m duffel_trip.nodecap --runs build/nodecap/runs/spec/hyst --work build/nodecap/ac \
+	  --command "$(NODECAP_SIM)" > doc/node_capacitance.rst
 
 # characterisation sweeps outside CI, each one signoff sim run read into a CSV
 TEMPERATURES := 0,10,20,27,30,40,50,60,70

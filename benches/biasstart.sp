@@ -24,6 +24,12 @@ vpd pd 0 pwl(0 {pd_start} 10u {pd_start} 10.01u 0)
 * through a 0 V source, because the extraction renumbers the mirror devices.
 xbias vdd vss vref pd ibias_bias ready dt_bias
 vibias ibias_bias ibias_core 0
+* Steps of at most 0.1 us while HOLD falls after the supply ramp, from the
+* corners of a pulse train that drives nothing. In a longer step a mode latch
+* can land in its other state as HOLD_B switches, and the run reads another
+* code's window.
+vguard_ramp guard_ramp 0 pulse(0 1 10u 10n 10n 40n 0.1u 500)
+
 * mode pins HYS0 and HYS1 tied to VSS: code 0
 xcore vdd vss inp inm pd vss vss ready ibias_core out dt_core
 xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1

@@ -26,6 +26,10 @@ xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
 * running, and each transient releases them at t = 0.
 .ic v(xdut.xcore.a)={level} v(xdut.xcore.b)={level}
 
+* The operating point never passes HOLD high, so it may leave the mode
+* latches in either state; they start in the code of the mode pins.
+.ic v(xdut.xcore.q0)={vdd*(hys-2*floor(hys/2))} v(xdut.xcore.q1)={vdd*floor(hys/2)}
+
 .control
 set num_threads=1
 save v(vdd) v(out) v(xdut.xcore.a) v(xdut.xcore.b)

@@ -20,5 +20,10 @@ vpd pd 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 {pd_again} 0 {pd_again+10n} {vdd})
 * once flipped FIRST for 5 us at ff_hot, a 2.4 mV step on 100 pF
 .option method=gear
 
+* Steps of at most 0.1 us while HOLD falls after the release, from the
+* corners of a pulse train that drives nothing, so that dt_core's mode latches
+* keep code 0 as HOLD_B switches.
+vguard_release guard_release 0 pulse(0 1 40u 10n 10n 40n 0.1u 500)
+
 xdut vdd vss cs inm vref pd fout duffel_trip_cf
 xload fout vss vss vld vld foutb sky130_fd_sc_hd__inv_1

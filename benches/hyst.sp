@@ -30,11 +30,11 @@ ehys1 hys1 0 vdd 0 {floor(hys/2)}
 xdut vdd vss inp inm vref pd hys0 hys1 out duffel_trip
 xload out vss vss vld vld outb sky130_fd_sc_hd__inv_1
 
-* Steps of at most 0.5 us while HOLD falls after the supply ramp, set by the
-* corners of a pulse train that drives nothing. With 1 us steps a mode latch
-* can settle in its other state in the one step in which HOLD_B and HOLD_D
-* switch (code 1 read as code 0 in three of 90 mismatch runs).
-vguard_ramp guard_ramp 0 pulse(0 1 10u 10n 10n 480n 1u 35)
+* Steps of at most 0.1 us while HOLD falls after the supply ramp, from the
+* corners of a pulse train that drives nothing. In a longer step a mode latch
+* can land in its other state as HOLD_B switches, and the run reads another
+* code's window (code 2 for code 3 once at tt, 27 C, with 0.33 us steps).
+vguard_ramp guard_ramp 0 pulse(0 1 10u 10n 10n 40n 0.1u 500)
 
 .control
 set num_threads=1

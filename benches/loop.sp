@@ -36,6 +36,10 @@ xleg_copy leg_drain vss leg_copy vdd sky130_fd_pr__pfet_01v8 l=20 w=0.55 nf=1
 * ringing by tens of nA once the stack floats.
 .option method=gear
 
+* The operating point never passes HOLD high, so it may leave the mode
+* latches in either state; they start in the code of the mode pins.
+.ic v(xdut.xcore.q0)={vdd*(hys-2*floor(hys/2))} v(xdut.xcore.q1)={vdd*floor(hys/2)}
+
 .control
 set num_threads=1
 save v(vref) v(xdut.xbias.vr) v(xdut.xbias.g) i(vleg)

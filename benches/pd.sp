@@ -19,6 +19,12 @@ vinp inp_src 0 {hi}
 rinp inp_src inp 1meg
 vpd pd 0 pwl(0 0 100u 0 100.01u {vdd})
 
+* Steps of at most 0.1 us while HOLD falls after the supply ramp, from the
+* corners of a pulse train that drives nothing. In a longer step a mode latch
+* can land in its other state as HOLD_B switches, and the run reads another
+* code's window.
+vguard_ramp guard_ramp 0 pulse(0 1 10u 10n 10n 40n 0.1u 500)
+
 * mode pins: code hys = 2 HYS1 + HYS0 (0 to 3), each pin tied to VDD or VSS
 .param hys=0
 ehys0 hys0 0 vdd 0 {hys-2*floor(hys/2)}

@@ -45,6 +45,16 @@ einp inp_src 0 vol='stage > 1.5 ? v(step) : (stage > 0.5 ? v(fine) : v(sweep))'
 epd pd 0 vol='stage > 1.5 ? v(pdwave) : 0'
 rinp inp_src inp 1meg
 
+* Steps of at most 0.1 us while HOLD falls after the supply ramp, from the
+* corners of a pulse train that drives nothing. In a longer step a mode latch
+* can land in its other state as HOLD_B switches, and the run reads another
+* code's window.
+* and after each release of the third run
+vguard_ramp guard_ramp 0 pulse(0 1 10u 10n 10n 40n 0.1u 500)
+vguard_160 guard_160 0 pulse(0 1 160u 10n 10n 40n 0.1u 500)
+vguard_400 guard_400 0 pulse(0 1 400u 10n 10n 40n 0.1u 500)
+vguard_2600 guard_2600 0 pulse(0 1 2600u 10n 10n 40n 0.1u 500)
+
 * mode pins: code hys = 2 HYS1 + HYS0 (0 to 3), each pin tied to VDD or VSS
 .param hys=0
 ehys0 hys0 0 vdd 0 {hys-2*floor(hys/2)}

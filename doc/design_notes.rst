@@ -344,9 +344,9 @@ Benches
   step in which OUT flipped, where the solution rang. Under Gear it happened
   while HOLD fell in about one run in thirty, and twice in 234 runs at the
   cell's fold. The trapezoidal runs that went wrong read the right window
-  with 0.5 us steps throughout. hyst now takes steps of at most 0.5 us while
-  HOLD falls, from the corners of a pulse train that drives nothing, and
-  makes a pair of runs once more with 0.5 us steps when it reads no
+  with 0.5 us steps throughout. hyst then took steps of at most 0.5 us while
+  HOLD falls (0.1 us since, see hysteresis modes), from the corners of a
+  pulse train that drives nothing, and makes a pair of runs once more with 0.5 us steps when it reads no
   consistent window (one run in 234 needed it). The code 0 widths at the
   corners moved by at most 0.021 mV against the deck without these
   measures. hys_change and hys_after_pd use Gear with steps of about 0.1 us
@@ -613,6 +613,58 @@ Failures met:
   first period after the first rising edge is longer than the rest (7 to
   9 us at 5 pF in the cf_period records). The oscillator's measurement
   leaves it out, and the host should too.
+
+Hysteresis modes
+----------------
+
+HYS1 and HYS0 switch one diode unit and one cross unit per side out of the
+cell through pfet switches (1.5/0.15) in the units' sources, so that A and B
+keep their drains and gates. M01 and MA are split into halves, one behind a
+switch that follows the diode unit's, and two static latches that are
+transparent while HOLD is high take the pins, so that a code written while
+the macro runs waits for the next power-down. The figures below come from
+``signoff sim`` runs at tt unless they say otherwise.
+
+* **Halves of M01 and MA that carried 1.54 units.** The first halves were
+  1.5/0.68, half a 3/0.68 unit by area, and code 0's supply read 335.4 nA on
+  the schematic against 298.2 nA before. The kit's pfet model bins by width,
+  and a 1.5/0.68 device carries 0.77 of a 3/0.68 unit at the same bias
+  (a scratch DC deck, V_SG 0.8 V). 1.2/0.88 carries 1.009 of a unit's half at
+  tt (1.066 at ss_cold, 0.948 at ff_hot) with about the same gate area, and
+  code 0's supply went back to 298.3 nA on the schematic.
+* **Latch 1 set to code 2 by HOLD_B in the drawn core.** The first layout
+  read 83 mV on the hysteresis row at ff_hot and INM = 1.1 V: Q1 had about
+  2.3 fF to HOLD_B and 1.1 fF to DOWN, and the latch followed HOLD_B's edge
+  as HOLD fell. HOLD_B now drops straight from its inverter, Q1 and XOFF run
+  on m1 under the raised ring, which screens them from DOWN, and an m2 strap
+  on VSS separates HOLD_B from XOFF.
+* **A latch of the extracted core left at mid-supply.** In 3 of 96 scratch
+  runs of the latches closing (codes 0 to 3, the three corners, four step
+  settings, trapezoidal rule), a latch of the extracted core stayed near
+  0.72 V after HOLD fell. The schematic never did this, and Gear cleared all
+  three. The step limits in hyst, hys_change and hys_after_pd (Benches) are
+  the measure taken.
+* **Code 3 read as code 2 with 0.33 us steps.** The first temperature sweep
+  of every code read 75.9 mV for code 3 at tt and 27 C, code 2's window. In
+  that run HOLD_B rose in one step of 0.33 us, inside the 0.5 us steps that
+  hyst then forced while HOLD fell, and latch 0 came out low with HYS0 high.
+  With 0.1 us steps the same run read 96.65 mV, and Gear with 0.5 us steps
+  also kept the latch. Every deck that releases the cell (hyst, delay, iq,
+  pd, func, wake, wakeup, biasstart, ramp_delay and the oscillator's fixture)
+  now takes steps of at most 0.1 us for 50 us after the supply ramp and after
+  each PD release, and cellstart and loop, which start from an operating
+  point, set the latches to the mode pins' code with ``.ic``. The code 0
+  delays at tt read the same as before (1.936 and 1.985 us).
+* **Power-down current up tenfold.** With the xor gates at 0.42/0.15 the
+  power-down current read 2.2 nA at ff_hot in every code against 0.19 nA
+  before, 1.95 nA of it through the off pfet of the xor between Q0_B and
+  XOFF. At L 0.5 the four xor gates give 0.23 to 0.25 nA on the extracted
+  core (pd at ff_hot, codes 0 to 3).
+* **A and B capacitance.** The halves alone add about 0.27 fF on A and
+  0.35 fF on B on the schematic. The drawn core pays for them by standing the
+  clamps MCLA and MCLB beside M01 and MA inside the end dummies, which ends
+  the A and B tracks at their risers 1.9 um sooner, and A gains at most
+  0.33 fF and B 0.13 fF over the corners (``make nodecap``).
 
 Crossings outside CI
 --------------------

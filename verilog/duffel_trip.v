@@ -8,16 +8,16 @@
 `timescale 1ns / 1ps
 
 module duffel_trip #(
-    // Thresholds at tt, INP - INM in mV. Code 0 is the extracted macro's at
-    // INM = 0.9 V, and codes 1 to 3 are estimates from the cell's unit ratios.
+    // Static thresholds at tt, 27 C, INM = 0.9 V, INP - INM in mV, on the
+    // extracted leaves (doc/characterisation/hyst_temperature.csv)
     parameter real VH0_MV = 23.2,
     parameter real VL0_MV = -23.3,
     parameter real VH1_MV = 12.7,
-    parameter real VL1_MV = -12.7,
-    parameter real VH2_MV = 38.0,
+    parameter real VL1_MV = -12.8,
+    parameter real VH2_MV = 37.9,
     parameter real VL2_MV = -38.0,
-    parameter real VH3_MV = 48.0,
-    parameter real VL3_MV = -48.0,
+    parameter real VH3_MV = 48.2,
+    parameter real VL3_MV = -48.4,
 
     // PD release until a crossing is acted on, tt
     parameter real WAKE_US = 8.2

@@ -178,8 +178,6 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--runs", type=Path, required=True, help="spec/hyst folder of a signoff sim run of hyst")
     parser.add_argument("--work", type=Path, required=True)
     parser.add_argument("--command", required=True, help="the command that made the runs, for the report")
-    parser.add_argument("--wide", type=Path, required=True, help="spec/hyst folder of the run in codes 2 and 3")
-    parser.add_argument("--wide-command", required=True, help="the command that made the wide codes' runs")
     arguments = parser.parse_args(argv)
 
     rows, saturation, failures = [], [], []
@@ -209,8 +207,7 @@ def main(argv: list[str] | None = None) -> int:
             for code in VDS_CODES:
                 name = f"{corner}_{vth}_code{code}_vds"
                 try:
-                    runs = arguments.runs if code == 0 else arguments.wide
-                    vh_mv = read_vh((run_folder(runs, corner, code, vth) / "run.log").read_text())
+                    vh_mv = read_vh((run_folder(arguments.runs, corner, code, vth) / "run.log").read_text())
                     deck = pair_vds_deck(header, probe.resolve(), vth, vh_mv, code)
                     output = run_ngspice(deck, arguments.work / corner, name)
                     vds = f"{read_figure(output, 'vds_mv'):.1f}"
@@ -244,12 +241,8 @@ def main(argv: list[str] | None = None) -> int:
     print("at the operating point with INP 0.2 mV above the static V_H of the same run,")
     print("where only the high state is left, in code 0 and in the two codes with one")
     print("diode unit off (2 and 3), whose higher V_SG at the flip leaves the pair less")
-    print("headroom. 4 U_T is 94 mV at 0 C and 117 mV at 70 C. The thresholds of codes")
-    print("2 and 3 come from ::")
-    print()
-    print(f"    {arguments.wide_command}")
-    print()
-    print("whose exit status is not used, because those codes miss code 0's rows by design.")
+    print("headroom. 4 U_T is 94 mV at 0 C and 117 mV at 70 C. The run's exit status is")
+    print("not used, because it judges each code's width row at every code of the run.")
     print()
     print(".. list-table::")
     print("   :header-rows: 1")
