@@ -43,13 +43,15 @@ vguard_ramp guard_ramp 0 pulse(0 1 10u 10n 10n 230n 500n 70)
 vguard_release guard_release 0 pulse(0 1 300u 10n 10n 230n 500n 70)
 
 * Gear integration, because the trapezoidal rule rang a mode latch over in the
-* step in which OUT flipped (hyst, one run over mismatch).
+* step in which OUT flipped (hyst, one run over mismatch). Steps of at most
+* 0.2 us throughout, because with 1 us steps latch 0 also fell over at the
+* cell's flip once (hys_after_pd, code 1, ss_cold: V_L read in code 0).
 .option method=gear
 
 .control
 set num_threads=1
 save v(vdd) v(inp) v(inm) v(out) v(pd) v(hys0) v(hys1) v(phase)
-tran 0.1u 1160u 0 1u
+tran 0.1u 1160u 0 0.2u
 write hys_after_pd.raw v(vdd) v(inp) v(inm) v(out) v(pd) v(hys0) v(hys1) v(phase)
 .endc
 

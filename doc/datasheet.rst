@@ -24,6 +24,7 @@ Features
 * about 2 us from a 20 mV overdrive
 * 1 MOhm source impedance on INP, threshold 0.7 to 1.1 V on INM
 * power-down below 1 nA, OUT held low, defined wake-up state
+* four hysteresis modes set by two pins, about 25, 47, 76 and 97 mV at tt
 * behavioural Verilog-A model for system simulation
 * Verilog stub for a digital top, with the LEF's pins in the LEF's order
 
@@ -56,6 +57,12 @@ Pins
    * - PD
      - digital input
      - power-down, active high, VDD levels
+   * - HYS0, HYS1
+     - digital inputs
+     - mode code 2 HYS1 + HYS0, VDD levels, taken while the macro is held
+       (PD high, and the wake hold after release). Both low is code 0, the
+       window of every figure below unless a row names a code. Never left
+       open.
    * - OUT
      - digital output
      - high once INP has risen above INM + V_H, low once it has fallen
@@ -130,29 +137,29 @@ netlist. The Run column names where each figure comes from:
      - Run
    * - Hysteresis width V_H - V_L
      - static thresholds
-     - 42.34
+     - 42.35
      - 46.53
-     - 52.63
+     - 52.60
      - mV
      - CI (typ: hyst_threshold.csv, 0.9 V)
    * - Width at tt
      - 0 to 70 C
-     - 43.44
+     - 43.46
      -
      - 51.74
      - mV
      - hyst_temperature.csv
    * - Width, mismatch, mean - 3 sigma
      - 30 samples, INM 1.1 V (width_spread row)
-     - 33.23
-     - 36.83
-     - 41.78
+     - 32.50
+     - 36.10
+     - 40.99
      - mV
      - CI
    * - Width, mismatch, mean + 3 sigma
      - 30 samples, INM 1.1 V (width_spread row)
-     - 51.93
-     - 55.89
+     - 51.95
+     - 55.91
      - 62.12
      - mV
      - CI
@@ -201,7 +208,7 @@ netlist. The Run column names where each figure comes from:
    * - Centre offset sigma
      - tt, 30 samples (offset row, at most 8 mV)
      -
-     - 1.94
+     - 2.28
      -
      - mV
      - CI
@@ -209,14 +216,14 @@ netlist. The Run column names where each figure comes from:
      - V_L - 20 mV to V_H + 20 mV
      - 1.64
      - 1.94
-     - 2.24
+     - 2.19
      - us
      - CI
    * - Delay, falling
      - V_H + 20 mV to V_L - 20 mV
      - 1.69
      - 1.99
-     - 2.29
+     - 2.24
      - us
      - CI
    * - Delay, rising
@@ -236,7 +243,7 @@ netlist. The Run column names where each figure comes from:
    * - Supply current, OUT low
      - enabled
      - 259.1
-     - 298.2
+     - 298.3
      - 350.9
      - nA
      - CI (typ, supply_current row) and model bench
@@ -286,7 +293,7 @@ netlist. The Run column names where each figure comes from:
      - supply ramp or PD release, until the bias has settled
      - 16.2
      - 19.5
-     - 24.4
+     - 24.3
      - us
      - CI (bias_startup row)
    * - OUT during wake-up
@@ -298,9 +305,9 @@ netlist. The Run column names where each figure comes from:
      - CI (wake_glitch row)
    * - OUT during a supply ramp
      - PD low, INP 100 mV below INM
-     - 2.52
-     - 4.73
-     - 6.91
+     - 2.43
+     - 4.57
+     - 6.69
      - % of VDD
      - CI (ramp_glitch row)
    * - Cell start-up from the symmetric state
@@ -333,13 +340,23 @@ Typical curves
 
 The plots are made by ``make plots`` (``python/duffel_trip/plots.py``) from
 the tables in ``doc/characterisation/`` alone, and each names the command of
-its run. All are simulated on the extracted dt_bias and dt_core.
+its run. All are simulated on the extracted dt_bias and dt_core. The
+temperature sweep of the width was run again on the core with the mode
+switches and latches. The other tables of ``make characterise`` were made
+on the core before them and were not run again. Code 0's rows in CI moved
+little with the modes: the supply by 0.1 nA, the widths by under 0.05 mV
+and the worst delays by 0.05 us.
 
-The width rises with temperature, from 43.4 mV at 0 C to 51.7 mV at 70 C,
-while the centre stays within 0.1 mV of INM. That is 19 % over the range,
-a little less than the 26 % of the PTAT line 2 n U_T ln 2 (n = 1.29, fitted
-through the origin) that the plot shows beside it. The width read
-at 0.1 mV/us is about 1 mV wider, because the cell lags behind the sweep.
+The width rises with temperature in every mode code, while the centre stays
+within 0.1 mV of INM. In code 0 it goes from 43.5 mV at 0 C to 51.7 mV at
+70 C, which is 19 % over the range, a little less than the 26 % of the PTAT
+line 2 n U_T ln r_h (n = 1.29, fitted through the origin) that the plot
+shows beside it. The other codes rise by 18 to 20 % (23.7 to 28.5 mV in
+code 1, 70.9 to 84.0 mV in code 2, 90.4 to 107.1 mV in code 3), with fitted
+n of 1.21, 1.33 and 1.34, so the widths do not scale exactly as ln r_h. The
+cause of the spread in n was not looked into. The width
+read at 0.1 mV/us is about 1 mV wider, because the cell lags behind the
+sweep.
 
 .. image:: plots/hysteresis_temperature.png
    :width: 70%
@@ -444,6 +461,82 @@ noise was not compared with the transistors.
 
 .. image:: plots/records_chatter.png
    :width: 90%
+
+Hysteresis modes
+----------------
+
+The two mode pins set the cell's ratio r_h, and with it the window, as a
+count of equal pfet units. A clean reference divider can use a narrow window
+and a noisy node or a long line a wide one. Both pins at VSS give code 0,
+the window of every other figure in this datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 9 16 8 16 16 12 14
+
+   * - HYS1
+     - HYS0
+     - diode : cross units per side
+     - r_h
+     - width at tt, INM 0.9 V
+     - width over the corners, INM 0.7 and 1.1 V
+     - delay at tt, 20 mV
+     - supply at tt
+   * - 0
+     - 0
+     - 2 : 4
+     - 2
+     - 46.5 mV
+     - 42.4 to 52.6 mV
+     - 1.89 to 1.99 us
+     - 298.3 nA
+   * - 0
+     - 1
+     - 2 : 3
+     - 1.5
+     - 25.5 mV
+     - 22.8 to 29.2 mV
+     - 1.99 to 2.04 us
+     - 298.3 nA
+   * - 1
+     - 0
+     - 1 : 3
+     - 3
+     - 75.9 mV
+     - 69.3 to 84.8 mV
+     - 1.99 to 2.12 us
+     - 297.4 nA
+   * - 1
+     - 1
+     - 1 : 4
+     - 4
+     - 96.7 mV
+     - 88.7 to 107.8 mV
+     - 1.99 to 2.14 us
+     - 297.4 nA
+
+The width at 0.9 V comes from ``doc/characterisation/hyst_temperature.csv``
+(27 C), the other columns from the CI run, on the extracted leaves. The
+power-down current is 0.23 to 0.25 nA at ff_hot in every code. In code 1
+the narrowest of 30 mismatch samples at ss_cold, as mean - 3 sigma, is
+12.3 mV (width_spread_code1). No mismatch run was made in codes 2 and 3.
+
+A code is taken only while the macro is held, that is while PD is high and
+until the bias is ready and the wake hold has run out after release. A code
+written while the macro runs has no effect until the next power-down, so
+the pins can be written one at a time, in any order, without the window
+passing through the codes between. To change the code, assert PD, write the
+pins, and release PD. The macro then wakes in the new code with OUT low, as
+it does in code 0. The mode pins are CMOS inputs at VDD levels and must
+never be left open. The latches stay powered during PD, and a floating or
+mid-rail pin draws shoot-through current there.
+
+Each window follows U_T, and its width rises by 18 to 20 % from 0 to 70 C
+(Typical curves). The pair has less headroom in codes 2 and 3: at ss_cold,
+1.62 V and INM = 1.1 V, the V_DS of the INP pair unit at the flip is
+67.7 mV in code 2 and 58.4 mV in code 3, against 117.4 mV in code 0
+(``doc/node_capacitance.rst``). V_H there sits 0.94 mV under its value at
+INM = 0.7 V in code 3, against 0.58 mV in code 0, and every width row holds.
 
 Layout
 ------

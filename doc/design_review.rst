@@ -3,8 +3,9 @@ Design review findings
 
 The plan was reviewed before any design work by hand calculation from the kit's
 model cards, again by reading the plan against the specification, a third
-time after the resize and before the layout and model, and a fourth time
-before the whole macro was drawn. No review simulated anything. The rows and
+time after the resize and before the layout and model, a fourth time
+before the whole macro was drawn, and a fifth time before the hysteresis
+modes were built. No review simulated anything. The rows and
 benches in the last column run on the built design in CI, except the two
 characterisation tables of ``make characterise``, which run outside it. Each
 finding below is held by a bench, a row of a configuration in ``signoff/``
@@ -300,3 +301,97 @@ is simulated from its schematic.
      - own row ``linearity`` at every corner (0.42 % worst), and the delay
        against ramp rate of ``make characterise``
        (``doc/characterisation/ramp_delay.csv``)
+
+Fifth review
+------------
+
+The fifth review read the plan for the hysteresis modes and the macro's
+views against dt_core's schematic and generator, the core's layout script,
+the hyst, delay and wake decks, the configurations and the design notes. It
+simulated nothing. The figures in the last column come from the CI run of
+``make check`` on the extracted leaves unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Code 0's stretch goals had under 1 % of margin (1.985 us, 298.2 nA),
+       and each fF on A or B costs 15 to 19 ns of delay.
+     - serious
+     - Switches in the units' sources, M01 and MA halves sized to carry half
+       a unit at tt (1.2/0.88, design notes), the clamps moved inside the end
+       dummies so that the A and B tracks are 1.9 um shorter. A gains at most
+       0.33 fF and B 0.13 fF (``make nodecap``), and the diode switch drops
+       0.150 to 0.177 mV at 70 nA (device only).
+     - the locked rows ``delay_rise_stretch``, ``delay_fall_stretch`` and
+       ``supply_current_stretch`` at code 0 (1.94 us rise and fall, 298.3 nA), and
+       ``doc/node_capacitance.rst``
+   * - R14
+     - A code written one pin at a time passes through code 1, whose V_H
+       lies under INP = INM + 18 mV, and sets a false wake flag.
+     - serious
+     - Two latches, transparent while HOLD is high, take the pins, so a code
+       written while the macro runs waits for the next power-down.
+     - own rows ``hys_change`` and ``hys_after_pd_code1`` to ``_code3`` at
+       every corner, and the fault ``latches_open_while_running``, which
+       ``hys_change`` catches
+   * - R15
+     - With one diode unit off, M01 and MA would mirror at 1:1 and the supply
+       would read about 365 nA in codes 2 and 3.
+     - serious
+     - M01 and MA are split into halves, one behind a switch that follows
+       the diode unit's.
+     - own row ``supply_current_codes`` at tt (298.3, 297.4 and 297.4 nA in codes 1 to 3, against 298.3 nA in code 0)
+   * - m14
+     - The pair's spare V_DS at the flip, ss_cold, 1.62 V, INM = 1.1 V, falls
+       in codes 2 and 3.
+     - minor
+     - Measured, not designed for: 117.4 mV in code 0, 67.7 mV in code 2 and
+       58.4 mV in code 3, under the plan's 85 to 92 mV and under 4 U_T
+       (94 mV). V_H at INM = 1.1 V sits 0.94 mV under its value at 0.7 V in
+       code 3 against 0.58 mV in code 0, and the rows of both codes hold.
+     - ``make nodecap`` (``doc/node_capacitance.rst``), and
+       ``hysteresis_code2`` and ``hysteresis_code3`` at ss_cold (69.32 mV in code 2 and 88.65 mV in code 3 at ss_cold, INM = 1.1 V)
+   * - m15
+     - wake and wakeup searched V_H only to INM + 45 mV.
+     - minor
+     - Both sweep to INM +- 80 mV, and the hyst deck sweeps +- 100 mV.
+     - the code 3 rows, and wake and wakeup run once at codes 1 to 3 at tt
+       while they were built (code 3's V_H found at 48.2 mV)
+   * - m16
+     - One row over three codes would pass two codes exchanged.
+     - minor
+     - One width row per code with that code's bounds. Rows whose bounds are
+       the same in every code (delay, supply, power-down current, function)
+       run over the three codes in one row.
+     - ``hysteresis_code1`` to ``_code3``, ``hys_after_pd_code1`` to
+       ``_code3``
+   * - m17
+     - A floating mode pin draws shoot-through current in the latches, which
+       stay powered during PD.
+     - minor
+     - The datasheet says that the mode pins are never left open.
+     - datasheet, pins and hysteresis modes
+   * - m18
+     - The plan said that dt_core's ports did not change for the oscillator.
+     - minor
+     - dt_core has the ports HYS0 and HYS1, and duffel_trip_cf ties both to
+       VSS.
+     - ``spice/duffel_trip_cf.spice`` and the rows of
+       ``signoff/duffel_trip_cf.toml``
+   * - m19
+     - The units that remain in codes 1 to 3 must keep their matching, and
+       the width's margin over mismatch may fall as the seeds redraw.
+     - minor
+     - The switched cross units are the two at the row's middle, so the
+       remaining cross units' centroid sits 1/6 pitch off the axis. The
+       switched diode units are the outer ones, mirrored, which leaves the
+       single diode units 2.5 pitches off the axis.
+     - ``width_spread`` at code 0 (32.50 mV at ss_cold, a margin of 2.50 mV against 3.23 mV before the modes) and ``width_spread_code1``
+       (12.27 mV at ss_cold against 10 mV)

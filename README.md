@@ -7,7 +7,9 @@ four-transistor hysteresis cell ("Comparators", section 1.2), driven by a
 weak-inversion nfet_01v8_lvt pair with no preamplifier, so the window is set
 by the cell's current ratio of 2 and by U_T. A voltage-to-current converter
 biases the comparator from a reference on VREF. PD powers the macro down to
-leakage with OUT held low, and the cell always wakes in its low state.
+leakage with OUT held low, and the cell always wakes in its low state. Two
+mode pins switch units of the cell in or out and give four windows, from
+about 25 to about 97 mV at tt.
 
 ```
             +---------------------------------------------+
@@ -20,7 +22,8 @@ leakage with OUT held low, and the cell always wakes in its low state.
   INP --|-->| dt_core                                     |
   INM --|-->|  tail mirror, lvt pair (nodes A, B)         |
         +-->|  4T cell r_h = 2, wake hold, output mirrors |----> OUT
-            |  push-pull node Y, two inverters            |
+  HYS0 ---->|  push-pull node Y, two inverters            |
+  HYS1 ---->|  mode latches, source switches: r_h 1.5..4  |
             +---------------------------------------------+
 ```
 
@@ -32,6 +35,7 @@ leakage with OUT held low, and the cell always wakes in its low state.
 | INM | input | threshold, 0.7 to 1.1 V |
 | VREF | input | bias reference, 0.4 V, draws no DC current |
 | PD | input | high powers the macro down and holds OUT low |
+| HYS0, HYS1 | input | mode code 2 HYS1 + HYS0, taken during power-down; both low is the specification's window. Never left open |
 | OUT | output | high once INP has risen above INM + V_H, low once it has fallen below INM + V_L |
 
 The two leaf cells are xschem schematics in `xschem/`, each typed out by the
@@ -91,36 +95,37 @@ Where a row runs at vth = 0.7 and 1.1 V, the worst of both is shown.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| hysteresis width (static) | 30 to 80 mV | 42.34 mV (52.63 mV at ff_hot) | ss_cold, vth 1.1 V | extracted leaves |
-| width_spread (own row), mean - 3 sigma and mean + 3 sigma of 30 samples | 30 to 80 mV | 33.23 mV and 62.12 mV | ss_cold and ff_hot, vth 1.1 V | extracted leaves |
+| hysteresis width (static) | 30 to 80 mV | 42.35 mV (52.60 mV at ff_hot) | ss_cold, vth 1.1 V | extracted leaves |
+| width_spread (own row), mean - 3 sigma and mean + 3 sigma of 30 samples | 30 to 80 mV | 32.50 mV and 62.12 mV | ss_cold and ff_hot, vth 1.1 V | extracted leaves |
 | core_hysteresis, `signoff run signoff/dt_core.toml` | 30 to 80 mV | 42.34 mV | ss_cold, vth 1.1 V | extracted dt_core, dt_bias schematic |
-| offset, sigma of 30 samples | at most 8 mV | 1.94 mV | tt | extracted leaves |
-| delay_rise | at most 5 us | 2.24 us | ss_cold, vth 0.7 V | extracted leaves |
-| delay_fall | at most 5 us | 2.29 us | ss_cold, vth 0.7 V | extracted leaves |
-| delay, goal | at most 2 us | 1.94 us rise, 1.99 us fall (met) | tt | extracted leaves |
-| supply_current | at most 600 nA, goal 300 nA | 298.2 nA (goal met) | tt | extracted leaves |
-| powerdown_current | at most 10 nA | 0.20 nA | ff_hot | extracted leaves |
+| offset, sigma of 30 samples | at most 8 mV | 2.28 mV | tt | extracted leaves |
+| delay_rise | at most 5 us | 2.19 us | ss_cold, vth 0.7 V | extracted leaves |
+| delay_fall | at most 5 us | 2.24 us | ss_cold, vth 0.7 V | extracted leaves |
+| delay, goal | at most 2 us | 1.94 us rise, 1.94 us fall (met) | tt | extracted leaves |
+| supply_current | at most 600 nA, goal 300 nA | 298.3 nA (goal met) | tt | extracted leaves |
+| powerdown_current | at most 10 nA | 0.25 nA | ff_hot | extracted leaves |
 | wake_glitch | at most 10 % of VDD | 0.05 % | ss_cold, vth 0.7 V | extracted leaves |
 | wake_detect | 1 | 1 | every corner | extracted leaves |
 | macro_wake_detect, `signoff run signoff/duffel_trip_macro.toml` | 1 | 1 | every corner | extracted macro |
 | loop_phase_margin | at least 55 deg | 75.99 deg | ff_hot | extracted leaves |
 | bias_phase_margin, `signoff run signoff/dt_bias.toml` | at least 55 deg | 75.99 deg | ff_hot | extracted dt_bias, dt_core schematic |
-| bias_startup | at most 40 us | 24.40 us | ss_cold | extracted leaves |
+| bias_startup | at most 40 us | 24.32 us | ss_cold | extracted leaves |
 | cell_startup | at most 20 us | 2.15 us | ss_cold | extracted leaves |
 | function_typical, function | 1 | 1 | every corner | extracted leaves |
 | wake_in_window (own row) | at most 10 % of VDD | 0.05 % | ss_cold, vth 0.7 V | extracted leaves |
-| ramp_glitch (own row) | at most 10 % of VDD | 6.91 % | ss_cold | extracted leaves |
+| ramp_glitch (own row) | at most 10 % of VDD | 6.69 % | ss_cold | extracted leaves |
 | wake_time (own row) | at most 50 us | 13.09 us | ss_cold | extracted leaves |
 | pd_entry_time (own row) | at most 1 us | 0.012 us | ss_cold | extracted leaves |
-| model_hysteresis | at most 10 % | 1.67 % | ss_cold | model against extracted leaves |
-| model_width (own row) | 30 to 80 mV | 43.05 mV | ss_cold | model |
+| model_hysteresis | at most 10 % | 1.57 % | ss_cold | model against extracted leaves |
+| model_width (own row) | 30 to 80 mV | 43.02 mV | ss_cold | model |
 
 The offset row of the specification is set on the schematic. Here it runs on
 the extracted core, whose devices carry the same mismatch. width_spread sits
-3.23 mV inside its limit at ss_cold in this draw of 30 samples. The draw
-changes whenever the extraction's device order does, and a 100-sample run
-of the same build at ss_cold gives mean - 3 sigma = 32.68 mV (design notes,
-width over mismatch).
+2.50 mV inside its limit at ss_cold in this draw of 30 samples, against
+3.23 mV before the mode switches were drawn. The draw changes whenever the
+extraction's device order does, and a 100-sample run of the core before the
+modes gave mean - 3 sigma = 32.68 mV at ss_cold (design notes, width over
+mismatch). The 100-sample run was not repeated on the core with the modes.
 
 Both static thresholds, from the hyst bench (INP swept past each threshold at
 0.01 mV/us, in mV at the INP pin from INM), with the width read from the
@@ -168,37 +173,39 @@ current and delay moves with it.
 
 The mode pins HYS1 and HYS0 switch one unit per side out of the hysteresis
 cell, so the code 2 HYS1 + HYS0 sets r_h and with it the window. Both pins at
-VSS give code 0, the specification's window. dt_core takes the pins into two
-latches only while HOLD is high (PD, or the bias not yet ready after a ramp
-or a release). A code written while the macro runs therefore waits for the
-next power-down, and the macro wakes in the new code with OUT low.
+VSS give code 0, the specification's window, and every row above runs in
+code 0. Each switched unit has a pfet switch in its source, so A and B keep
+their drains and gates, and M01 and MA are split into halves, one behind a
+switch that follows the diode unit's, so that the output mirrors stay at
+half the diode in every code. dt_core takes the pins into two latches only
+while HOLD is high (PD, or the bias not yet ready after a ramp or a
+release). A code written while the macro runs therefore waits for the next
+power-down, and the macro wakes in the new code with OUT low.
 
-| HYS1 HYS0 | code | units per side, diode : cross | r_h | static width at tt, vth 0.7 and 1.1 V |
-|---|---|---|---|---|
-| 0 0 | 0 | 2 : 4 | 2 | 46.9 and 46.0 mV |
-| 0 1 | 1 | 2 : 3 | 1.5 | 25.7 and 25.1 mV |
-| 1 0 | 2 | 1 : 3 | 3 | 76.4 and 75.2 mV |
-| 1 1 | 3 | 1 : 4 | 4 | 97.3 and 95.9 mV |
+| HYS1 HYS0 | code | units per side, diode : cross | r_h | static width, tt, vth 0.7 and 1.1 V | over the corners |
+|---|---|---|---|---|---|
+| 0 0 | 0 | 2 : 4 | 2 | 47.0 and 46.1 mV | 42.4 to 52.6 mV |
+| 0 1 | 1 | 2 : 3 | 1.5 | 25.8 and 25.2 mV | 22.8 to 29.2 mV |
+| 1 0 | 2 | 1 : 3 | 3 | 76.5 and 75.3 mV | 69.3 to 84.8 mV |
+| 1 1 | 3 | 1 : 4 | 4 | 97.5 and 95.9 mV | 88.7 to 107.8 mV |
 
-Every bench takes the code as the parameter `hys`, and each code whose bounds
-differ has a row of its own, because one row over three codes would pass two
-codes exchanged. The figures below come from `signoff sim
-signoff/duffel_trip.toml BENCH --schematic`, on the LVS netlists of both
-leaves without wire loads, because dt_core's layout with the mode latches is
-not drawn yet. The extracted core will read them a little wider and slower.
+Every bench takes the code as the parameter `hys`. Each code whose bounds
+differ has a width row of its own, because one row over three codes would
+pass two codes exchanged. The figures come from the same CI run as the
+table above, on the extracted leaves.
 
-| row | bench, where | limit | worst on the schematic |
+| row | bench, where | limit | worst |
 |---|---|---|---|
-| hysteresis_code1 | hyst, every corner, vth 0.7 and 1.1 V | 15 to 40 mV | 22.72 mV at ss_cold, 29.14 mV at ff_hot |
-| hysteresis_code2 | same | 55 to 100 mV | 69.20 mV at ss_cold, 84.72 mV at ff_hot |
-| hysteresis_code3 | same | 70 to 125 mV | 88.53 mV at ss_cold, 107.69 mV at ff_hot |
-| width_spread_code1, mean - 3 sigma of 30 samples | hyst, code 1, every corner, vth 1.1 V | at least 10 mV | 13.34 mV at ss_cold |
-| delay_rise_codes, delay_fall_codes | delay, codes 1 to 3, tt, vth 0.7 and 1.1 V | at most 5 us | 1.29 us |
+| hysteresis_code1 | hyst, every corner, vth 0.7 and 1.1 V | 15 to 40 mV | 22.81 mV at ss_cold, 29.23 mV at ff_hot |
+| hysteresis_code2 | same | 55 to 100 mV | 69.32 mV at ss_cold, 84.83 mV at ff_hot |
+| hysteresis_code3 | same | 70 to 125 mV | 88.65 mV at ss_cold, 107.80 mV at ff_hot |
+| width_spread_code1, mean - 3 sigma of 30 samples | hyst, code 1, every corner, vth 1.1 V | at least 10 mV | 12.27 mV at ss_cold |
+| delay_rise_codes, delay_fall_codes | delay, codes 1 to 3, tt, vth 0.7 and 1.1 V | at most 5 us | 2.04 us rise, 2.14 us fall (code 3) |
 | supply_current_codes | iq, codes 1 to 3, tt | at most 350 nA | 298.3 nA in code 1, 297.4 nA in codes 2 and 3 |
-| powerdown_current_codes | pd, codes 1 to 3, ff_hot | at most 10 nA | 2.19 nA |
+| powerdown_current_codes | pd, codes 1 to 3, ff_hot | at most 10 nA | 0.24 nA |
 | function_codes | func, codes 1 to 3, every corner, vth 0.7 and 1.1 V | 1 | 1 in all 18 runs |
-| hys_change | hys_change, every corner | 1 | 1, OUT within 2e-5 % of VDD, window within 0.09 mV |
-| hys_after_pd_code1, _code2, _code3 | hys_after_pd, every corner | each code's width bounds | 24.2 to 29.7, 71.0 to 84.4 and 90.2 to 107.3 mV |
+| hys_change | hys_change, every corner | 1 | 1 |
+| hys_after_pd_code1, _code2, _code3 | hys_after_pd, every corner | each code's width bounds | 25.5 to 30.2, 72.1 to 85.3 and 91.4 to 108.3 mV |
 
 hys_change powers up in code 0 and reads the window with a 0.2 mV/us sweep to
 INM +- 80 mV. With INP at INM + 18 mV and OUT low, it then writes the pins 10
@@ -208,21 +215,14 @@ writes them again, ending at code 3. A second sweep must read code 0's
 window again. The row reads 1 when OUT stayed within 10 % of VDD of its level
 and both thresholds are within 2 mV of the first reading. hys_after_pd
 powers up in code 0 with OUT high, writes the code during PD and releases
-with INP at INM + 5 mV. Its width reads 0 unless OUT stays under 10 % of VDD
-until the sweep. Both measurements are in `python/duffel_trip/modes.py`.
-wake and wakeup also sweep to INM +- 80 mV, so they find code 3's window.
+with INP at INM + 5 mV. Its width, read at 0.2 mV/us and so a little wider
+than the static one, reads 0 unless OUT stays under 10 % of VDD until the
+sweep. Both measurements are in `python/duffel_trip/modes.py`. wake and
+wakeup also sweep to INM +- 80 mV, so they find code 3's window.
 
 The planted fault `latches_open_while_running` makes the latches
-transparent while HOLD is low. On a copy of the schematic with that change,
-hys_change read 0 at every corner, because OUT rose 2 us after HYS0 was
-written first with INP at INM + 18 mV, and the second sweep found code 3's
-threshold.
-
-The power-down current at ff_hot rose from 0.19 nA to 2.2 nA on the
-schematic with the mode logic. Most of it (1.95 nA) flows through MXEP, the
-decode's pfet between Q0_B and XOFF, which is off but only 0.15 um long. A
-trial with L = 0.5 um on the four decode devices read 0.25 nA in every
-code. That change is not made here.
+transparent while HOLD is low, in the schematic and the layout alike, and
+hys_change catches it at every corner (faults group of the same CI run).
 
 ## C-to-F oscillator
 
