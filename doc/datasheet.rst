@@ -613,12 +613,16 @@ as twenty straight bodies with a dummy at each side, its mirror row and
 start-up stacks sit in the n-well to their right, and the OTA and its 0.12 pF
 compensation capacitor sit at the east edge. dt_core sits below. Its cell
 row holds the twelve 3/0.68 um pfet units of the hysteresis cell with M01
-and MA, interdigitated about the row's centre, with the wake clamp at A's
-end and a dummy clamp at B's end. The input pair under it is a
+and MA (each two stacked 1.2/0.88 um halves), interdigitated about the
+row's centre, with the wake clamp beside M01 and a dummy clamp beside MA.
+The mode switches lie between the units and the n-well ring, one over each
+switched unit and each switched half. The input pair under it is a
 common-centroid array of eight 2/4 um lvt units in two rows with a dummy at
-each end, and the inverters, switches and the hold capacitor sit in the
-strip at the right, away from A and B. Nodes A and B run on metal 3 as a
-mirrored pair and carry 21.0 and 20.7 fF of wiring. The leaves are also
+each end, the inverters, switches and the hold capacitor sit in the strip at
+the right, away from A and B, and the mode latches and decode sit in a block
+under the hold capacitor. Nodes A and B run on metal 3 as a mirrored pair
+and carry 20.9 and 20.5 fF of wiring (``signoff extract
+signoff/dt_core.toml dt_core``). The leaves are also
 signed off on their own (``signoff run signoff/dt_bias.toml`` and
 ``signoff/dt_core.toml``), and every figure in this datasheet simulates
 their extractions.

@@ -655,6 +655,13 @@ the macro runs waits for the next power-down. The figures below come from
   each PD release, and cellstart and loop, which start from an operating
   point, set the latches to the mode pins' code with ``.ic``. The code 0
   delays at tt read the same as before (1.936 and 1.985 us).
+* **V_L read in code 0 after a release in code 1.** In the first CI run with
+  the modes, hys_after_pd read 34.97 mV in code 1 at ss_cold: V_H 12.5 mV
+  in code 1, then V_L -22.5 mV, code 0's, so latch 0 fell over at the cell's
+  flip with 1 us Gear steps. With steps of at most 0.2 us the same run read
+  25.5 mV. hys_after_pd and hys_change now take 0.2 us steps throughout
+  (about 8 s a run). delay, func, wake and wakeup still take 1 us steps at
+  the cell's flip, and hyst repeats a run that reads no consistent window.
 * **Power-down current up tenfold.** With the xor gates at 0.42/0.15 the
   power-down current read 2.2 nA at ff_hot in every code against 0.19 nA
   before, 1.95 nA of it through the off pfet of the xor between Q0_B and

@@ -77,7 +77,9 @@ macro and VDD comes up an m3 spine on the west side. VDD and VSS are also
 1.6 um metal 4 stripes over the macro's full height on the west side, where
 a chip's power grid can reach them, and the other pins sit on metal 4 along
 the south edge, so that all nine run west to east in the port order VDD,
-VSS, INP, INM, VREF, PD, HYS0, HYS1, OUT. The leaves alone are in `doc/plots/dt_bias_layout.png` and
+VSS, INP, INM, VREF, PD, HYS0, HYS1, OUT. The mode switches sit over the
+cell row's units, and the mode latches and decode in a block under the hold
+capacitor. The leaves alone are in `doc/plots/dt_bias_layout.png` and
 `doc/plots/dt_core_layout.png`.
 
 ## Results
@@ -97,7 +99,7 @@ Where a row runs at vth = 0.7 and 1.1 V, the worst of both is shown.
 |---|---|---|---|---|
 | hysteresis width (static) | 30 to 80 mV | 42.35 mV (52.60 mV at ff_hot) | ss_cold, vth 1.1 V | extracted leaves |
 | width_spread (own row), mean - 3 sigma and mean + 3 sigma of 30 samples | 30 to 80 mV | 32.50 mV and 62.12 mV | ss_cold and ff_hot, vth 1.1 V | extracted leaves |
-| core_hysteresis, `signoff run signoff/dt_core.toml` | 30 to 80 mV | 42.34 mV | ss_cold, vth 1.1 V | extracted dt_core, dt_bias schematic |
+| core_hysteresis, `signoff run signoff/dt_core.toml` | 30 to 80 mV | 42.37 mV | ss_cold, vth 1.1 V | extracted dt_core, dt_bias schematic |
 | offset, sigma of 30 samples | at most 8 mV | 2.28 mV | tt | extracted leaves |
 | delay_rise | at most 5 us | 2.19 us | ss_cold, vth 0.7 V | extracted leaves |
 | delay_fall | at most 5 us | 2.24 us | ss_cold, vth 0.7 V | extracted leaves |
@@ -148,9 +150,9 @@ The drawn blocks as signed off:
 |---|---|---|
 | dt_bias drc (KLayout deck and Magic), lvs | 0 errors, 78 devices and 6 ports match | `signoff run signoff/dt_bias.toml` |
 | dt_bias size, wiring | 65.28 x 74.33 um (4852 um2), 417.2 fF | same |
-| dt_core drc, lvs | 0 errors, 49 devices and 8 ports match | `signoff run signoff/dt_core.toml` |
-| dt_core size, wiring | 72.14 x 20.10 um (1459 um2), 173.2 fF | same |
-| wiring capacitance of dt_core's A and B | 21.0 fF and 20.7 fF | `signoff extract signoff/dt_core.toml dt_core` |
+| dt_core drc, lvs | 0 errors, 79 devices and 10 ports match | `signoff run signoff/dt_core.toml` |
+| dt_core size, wiring | 72.14 x 21.10 um (1531 um2), 236.2 fF | same |
+| wiring capacitance of dt_core's A and B | 20.9 fF and 20.5 fF (21.0 and 20.7 fF before the modes) | `signoff extract signoff/dt_core.toml dt_core` |
 | node capacitance, A and B, devices and wiring | 80 to 97 fF at tt, 78 to 115 fF over the corners | `make nodecap` (`doc/node_capacitance.rst`) |
 | duffel_trip drc, lvs | 0 errors, 157 devices and 9 ports match | `signoff run signoff/duffel_trip_macro.toml` |
 | duffel_trip LEF | size 79.55 by 102.66 um, 9 pins, VDD USE POWER and VSS USE GROUND, every piece of metal under a PIN or OBS | same |
