@@ -207,7 +207,7 @@ table above, on the extracted leaves.
 | powerdown_current_codes | pd, codes 1 to 3, ff_hot | at most 10 nA | 0.24 nA |
 | function_codes | func, codes 1 to 3, every corner, vth 0.7 and 1.1 V | 1 | 1 in all 18 runs |
 | hys_change | hys_change, every corner | 1 | 1 |
-| hys_after_pd_code1, _code2, _code3 | hys_after_pd, every corner | each code's width bounds | 25.5 to 30.2, 72.1 to 85.3 and 91.4 to 108.3 mV |
+| hys_after_pd_code1, _code2, _code3 | hys_after_pd, every corner | each code's width bounds | 25.5 to 30.8, 72.1 to 85.6 and 91.4 to 108.4 mV |
 
 hys_change powers up in code 0 and reads the window with a 0.2 mV/us sweep to
 INM +- 80 mV. With INP at INM + 18 mV and OUT low, it then writes the pins 10
@@ -323,9 +323,14 @@ schematic with what its generator types out.
 `make crossings`, `make nodecap` and `make characterise` are outside CI, and
 their results are committed with the command that made them. The Python
 packages come from `requirements.txt` into `.venv`, which the targets create
-when it is missing. On a clean clone `.ci/run` took 12 min 30 s (72 CPU
-minutes on 8 cores), of which the oscillator's configuration takes about
-7 min.
+when it is missing. On a clean clone `.ci/run` took 64 min, of which the
+first 14 shared the machine with another run. `make sim` now runs the tt
+mismatch samples of four rows (about 14 min), the comparator's rows take
+about 20 min and its faults 11 min, and the oscillator's configuration
+about 12 min. In that run duffel_trip_cf failed ratio_spread (3.89 %
+against 1.5 %, one sample of 30 far from the rest), which now stands in
+`signoff/pending`; that run ended with a failing exit status, and the
+pending row was added after it without a new run.
 
 ## Tools
 
