@@ -934,7 +934,7 @@ Electrical characteristics
      - 5 mV
    * - ratio T(100 pF) / T(10 pF), sigma / mean
      - 30 mismatch samples, tt
-     - 0.97 %
+     - 3.89 % (unmet), 0.97 % before the mode latches
      - 1.5 %
    * - capacitance on CS
      - FOUT low, every corner
@@ -979,7 +979,10 @@ C_S = C_R T_S / T_R, but not the delay term, which the host must then take
 from the table above: 15 to 30 us at tt, 23 % of the period at 5 pF and
 3 % at 100 pF. The
 ratio of two periods moves little from part to part. T(100 pF) / T(10 pF)
-has a sigma of 0.97 % of its mean over 30 mismatch samples at tt.
+had a sigma of 0.97 % of its mean over 30 mismatch samples at tt before
+dt_core gained its mode latches. In the last CI run it read 3.89 %, because
+one sample of 30 read a ratio of 6.87 against 8.48 to 8.83 for the rest.
+The cause was not checked, and the row stands in ``signoff/pending``.
 
 Behavioural model with an ideal pump
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -282,7 +282,7 @@ and nothing is locked.
 | cf_supply_current, 22 pF | at most 350 nA | 271.1 nA | tt |
 | cf_powerdown_current | at most 10 nA | 0.21 nA | ff_hot |
 | cs_hold, change of V(CS) over 1 ms of PD, 22 pF | at most 5 mV | 1.16 mV | ff_hot |
-| ratio_spread, sigma / mean of T(100 pF) / T(10 pF), 30 samples | at most 1.5 % | 0.97 % | tt |
+| ratio_spread, sigma / mean of T(100 pF) / T(10 pF), 30 samples | at most 1.5 % | 3.89 % in the last CI run (unmet, pending: one sample of 30 far off); 0.97 % before the mode latches | tt |
 | cs_capacitance, what the macro puts on CS | at most 0.5 pF | 0.124 pF | ss_cold |
 
 The planted fault `pump_steering_inverted` (the steering gates exchanged
