@@ -325,7 +325,7 @@ their results are committed with the command that made them. The Python
 packages come from `requirements.txt` into `.venv`, which the targets create
 when it is missing. On a clean clone `.ci/run` took 64 min, of which the
 first 14 shared the machine with another run. `make sim` now runs the tt
-mismatch samples of four rows (about 14 min), the comparator's rows take
+mismatch samples of the hyst rows too (about 14 min), the comparator's rows take
 about 20 min and its faults 11 min, and the oscillator's configuration
 about 12 min. In that run duffel_trip_cf failed ratio_spread (3.89 %
 against 1.5 %, one sample of 30 far from the rest), which now stands in
