@@ -662,6 +662,12 @@ the macro runs waits for the next power-down. The figures below come from
   25.5 mV. hys_after_pd and hys_change now take 0.2 us steps throughout
   (about 8 s a run). delay, func, wake and wakeup still take 1 us steps at
   the cell's flip, and hyst repeats a run that reads no consistent window.
+* **The oscillator's ratio_spread after the modes.** In the last CI run,
+  ratio_spread read 3.89 % against 1.5 %, because sample 17 of 30 read a
+  ratio of 6.87 where the others read 8.48 to 8.83 (0.97 % over the 30
+  before the modes). The cause was not checked. A mode latch in another
+  code within a 1 us step, as above, would change the window of one of the
+  sample's two runs. The row stands in ``signoff/pending``.
 * **Power-down current up tenfold.** With the xor gates at 0.42/0.15 the
   power-down current read 2.2 nA at ff_hot in every code against 0.19 nA
   before, 1.95 nA of it through the off pfet of the xor between Q0_B and
