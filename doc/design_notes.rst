@@ -665,9 +665,10 @@ the macro runs waits for the next power-down. The figures below come from
 * **The oscillator's ratio_spread after the modes.** In the last CI run,
   ratio_spread read 3.89 % against 1.5 %, because sample 17 of 30 read a
   ratio of 6.87 where the others read 8.48 to 8.83 (0.97 % over the 30
-  before the modes). The cause was not checked. A mode latch in another
-  code within a 1 us step, as above, would change the window of one of the
-  sample's two runs. The row stands in ``signoff/pending``.
+  before the modes). The same deck of sample 17, run alone afterwards,
+  read 8.78 with both mode latches low throughout, so the CI figure was not
+  reproduced and its cause is not known yet. The row stands in
+  ``signoff/pending``.
 * **Power-down current up tenfold.** With the xor gates at 0.42/0.15 the
   power-down current read 2.2 nA at ff_hot in every code against 0.19 nA
   before, 1.95 nA of it through the off pfet of the xor between Q0_B and
