@@ -982,7 +982,9 @@ ratio of two periods moves little from part to part. T(100 pF) / T(10 pF)
 had a sigma of 0.97 % of its mean over 30 mismatch samples at tt before
 dt_core gained its mode latches. In the last CI run it read 3.89 %, because
 one sample of 30 read a ratio of 6.87 against 8.48 to 8.83 for the rest.
-The cause was not checked, and the row stands in ``signoff/pending``.
+That sample's deck, run alone afterwards, read 8.78, so the figure was not
+reproduced and its cause is not known yet. The row stands in
+``signoff/pending``.
 
 Behavioural model with an ideal pump
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
