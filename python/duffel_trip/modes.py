@@ -73,14 +73,15 @@ def pin_edges(t, pin, level) -> np.ndarray:
     return measure.edges(t, pin, level).times
 
 
-def hys_change(folder) -> Report:
-    wave = load(folder / "hys_change.raw", CHANGE_VECTORS)
-    t = wave["time"]
-    out = wave["out"]
-    phase = wave["phase"]
+def run_waves(path, vectors):
+    """The run's waves with time, OUT, phase, supply, half supply and INP - INM."""
+    wave = load(path, vectors)
     supply = supply_of(wave)
-    level = supply / 2
-    drive = wave["inp"] - wave["inm"]
+    return wave, wave["time"], wave["out"], wave["phase"], supply, supply / 2, wave["inp"] - wave["inm"]
+
+
+def hys_change(folder) -> Report:
+    wave, t, out, phase, supply, level, drive = run_waves(folder / "hys_change.raw", CHANGE_VECTORS)
 
     reads = {number: span(t, phase, number) for number in (READ_BEFORE, READ_AFTER)}
     writes = {number: span(t, phase, number) for number in (WRITES_LOW, WRITES_HIGH)}
@@ -135,13 +136,7 @@ def hys_change(folder) -> Report:
 
 
 def hys_after_pd(folder) -> Report:
-    wave = load(folder / "hys_after_pd.raw", AFTER_PD_VECTORS)
-    t = wave["time"]
-    out = wave["out"]
-    phase = wave["phase"]
-    supply = supply_of(wave)
-    level = supply / 2
-    drive = wave["inp"] - wave["inm"]
+    wave, t, out, phase, supply, level, drive = run_waves(folder / "hys_after_pd.raw", AFTER_PD_VECTORS)
 
     asserted = measure.crossings(t, wave["pd"], level, "rise")
     release = release_time(t, wave["pd"])
