@@ -16,9 +16,13 @@ vinm inm_src 0 {vth}
 rinm inm_src inm 10k
 vpd pd 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 {pd_again} 0 {pd_again+10n} {vdd})
 
-* Gear integration, because the trapezoidal rule rings at FOUT's edges and
-* once flipped FIRST for 5 us at ff_hot, a 2.4 mV step on 100 pF
-.option method=gear
+* The trapezoidal rule (ngspice's default). Under Gear, with steps at OUT's
+* edges far longer than a latch's own time constant, the extracted core's mode
+* latches or FIRST left their state at an OUT edge in 17 of 35 scratch runs of
+* 5 to 20 ms at 10 pF (default settings, reltol 1e-4, chgtol 1e-16 or Gear of
+* first order); the trapezoidal rule held them in all 7 runs of 10 ms. Gear was taken
+* when FIRST was a ratioed latch that the trapezoidal rule's ringing flipped.
+.option method=trap
 
 * Steps of at most 0.1 us while HOLD falls after the release, from the
 * corners of a pulse train that drives nothing, so that dt_core's mode latches

@@ -600,8 +600,9 @@ Failures met:
   of switches over a weak keeper. At ff_hot, 100 pF, the trapezoidal rule
   rang at an OUT edge, FIRST flipped for 5 us and the boost put 2.4 mV on
   CS, so one charging ramp was 21 us short of the others (473 against
-  494 us). The oscillator's decks now use
-  Gear integration, as biasstart, loop and pd_wake do.
+  494 us). The oscillator's decks then took
+  Gear integration, as biasstart, loop and pd_wake do. They are back on the
+  trapezoidal rule since the modes (see Hysteresis modes).
 * **Ratioed latch flipped under Gear.** At ff_hot, 47 pF, FIRST then set
   within one time step at a falling edge of OUT, and the boosted ramp cut a
   period from 478 to 50 us, so the linearity read 4.05 %. With a 10 ns
@@ -662,13 +663,44 @@ the macro runs waits for the next power-down. The figures below come from
   25.5 mV. hys_after_pd and hys_change now take 0.2 us steps throughout
   (about 8 s a run). delay, func, wake and wakeup still take 1 us steps at
   the cell's flip, and hyst repeats a run that reads no consistent window.
-* **The oscillator's ratio_spread after the modes.** In the last CI run,
-  ratio_spread read 3.89 % against 1.5 %, because sample 17 of 30 read a
-  ratio of 6.87 where the others read 8.48 to 8.83 (0.97 % over the 30
-  before the modes). The same deck of sample 17, run alone afterwards,
-  read 8.78 with both mode latches low throughout, so the CI figure was not
-  reproduced and its cause is not known yet. The row stands in
-  ``signoff/pending``.
+* **The oscillator's ratio_spread after the modes.** In the CI run of
+  4509a30, ratio_spread read 3.89 % against 1.5 %: sample 17 of 30 read a
+  ratio of 6.87 where the others read 8.48 to 8.83. In its 100 pF run, at
+  the OUT falling edge at 2652 us and inside one 0.1 us Gear step, FIRST and
+  FIRST_B settled together at 0.73 and 0.71 V and stayed there for 100 us.
+  That turned the boost on, and the next charging ramp was 4.8 times as
+  steep as the others. A first rerun of the deck read 8.78 because it ran
+  ngspice without signoff's start-up file (``set ngbehavior=hsa``, found
+  through SPICE_USERINIT_DIR). With that file the rerun gave the CI figure
+  to the last digit.
+
+  Scratch runs of the ratio deck at 10 pF, 5 to 20 ms long at tt with
+  mismatch seeds 1 to 14, then showed the extracted core's mode latches
+  changing code at an OUT edge as well. Under Gear, the default settings
+  and the variants tried (reltol 1e-4, chgtol 1e-16, Gear of first order)
+  gave a code change in 17 of 35 runs, and left FIRST off its rail after an
+  edge in others. Two sets of runs kept every latch:
+
+  * 4 runs of 10 ms with dt_core's schematic in place of its extraction;
+  * 7 runs of 10 ms under the trapezoidal rule.
+
+  Nothing in the extraction couples enough into the latches to move them:
+  the nodes that swing at an edge (Y, Y_B, OUT, A, B, DOWN) put at most
+  about 0.7 fC on Q1, and Q1 moved by 6 uV at the edges of a run that kept
+  its code. I take the changes to be numerical. Gear's steps at an edge are
+  far longer than a latch's own time constant, and Gear damps the latch's
+  unstable mode, so a latch that a Newton step puts near its other state or
+  at mid-supply is not pulled back. This explanation was not tested further.
+
+  The oscillator's fixture now uses the trapezoidal rule. With it, the
+  following ``signoff sim`` runs on the extracted leaves were made:
+
+  * ratio at tt: ratio_spread 1.06 %, with ratios of 8.42 to 8.83;
+  * osc, linearity, cfpd and cscap at ff_hot: every row met, linearity
+    0.42 % as before.
+
+  The comparator's decks keep their own integration and step limits. Their
+  runs hold the cell running for much shorter than the oscillator's.
 * **Power-down current up tenfold.** With the xor gates at 0.42/0.15 the
   power-down current read 2.2 nA at ff_hot in every code against 0.19 nA
   before, 1.95 nA of it through the off pfet of the xor between Q0_B and

@@ -265,8 +265,8 @@ is simulated from its schematic.
      - The oscillator's row holds the ratio T(100 pF) / T(10 pF) within
        each sample. The host reads C_S against one or two reference
        capacitors (datasheet, duffel_trip_cf).
-     - own row ``ratio_spread`` (30 samples at tt, sigma / mean 0.97 %
-       against 1.5 %)
+     - own row ``ratio_spread`` (30 samples at tt, sigma / mean 1.06 %
+       against 1.5 %, ``signoff sim`` of ratio on the extracted leaves)
    * - R11
      - A first period within 300 us at 100 pF is shorter than one period,
        and CS may start at 0 V after a long power-down.
