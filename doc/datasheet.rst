@@ -833,7 +833,8 @@ Every figure in this section was simulated with dt_bias and dt_core from
 their extracted layouts and dt_osc from its schematic with estimated wire
 loads (dt_osc is not drawn yet), INM at 0.9 V through 10 kOhm, VREF through
 10 kOhm and FOUT loaded by one sky130_fd_sc_hd__inv_1. Table figures come
-from the CI run ``signoff run signoff/duffel_trip_cf.toml``, and curves and
+from ``signoff run signoff/duffel_trip_cf.toml`` in the CI run of commit
+840dce3, and curves and
 terms from ``make characterise``.
 
 Period
@@ -918,15 +919,15 @@ Electrical characteristics
      - 0.5 %
    * - PD release to the first rising edge of FOUT
      - 100 pF, CS at 0 V or at VDD at release, every corner
-     - 71 to 103 us
+     - 71 to 104 us
      - 200 us
    * - supply current
      - 22 pF, tt
-     - 271.1 nA
+     - 271.2 nA
      - 350 nA
    * - power-down current
      - 22 pF, ff_hot
-     - 0.21 nA
+     - 0.27 nA
      - 10 nA
    * - change of V(CS) over 1 ms of PD
      - 22 pF, ff_hot
@@ -934,7 +935,7 @@ Electrical characteristics
      - 5 mV
    * - ratio T(100 pF) / T(10 pF), sigma / mean
      - 30 mismatch samples, tt
-     - 3.89 % (unmet), 0.97 % before the mode latches
+     - 1.06 % (0.97 % before the mode latches)
      - 1.5 %
    * - capacitance on CS
      - FOUT low, every corner
@@ -942,7 +943,10 @@ Electrical characteristics
      - 0.5 pF
 
 The limits are the project's own rows in ``signoff/duffel_trip_cf.toml``,
-none of which is in the specification's binding table.
+none of which is in the specification's binding table. The values come from
+``signoff run signoff/duffel_trip_cf.toml`` in the CI run of commit 840dce3
+(dt_bias and dt_core extracted, dt_osc from its schematic), except the period,
+which is from ``make characterise``.
 
 Power-down and the first edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -953,7 +957,7 @@ power-down CS may sit anywhere from 0 V to VDD. While the comparator is held
 after release, dt_osc ties CS to INM through a transmission gate, and lets
 go a few microseconds after the cell's own hold, so the first ramp always
 starts at the window's centre. Until the first rising edge of FOUT the ramp
-runs at five times I_P, so at 100 pF the first edge comes 71 to 103 us after
+runs at five times I_P, so at 100 pF the first edge comes 71 to 104 us after
 release whatever CS held. The first period after that edge starts from a
 larger overshoot and is longer than the rest (by 7 to 9 us at 5 pF and 17
 to 21 us at 100 pF over the corners, in the records of ``make
@@ -977,14 +981,14 @@ delay term, at most 0.42 % of 100 pF with references at 5 and 100 pF (the
 linearity row). A single reference C_R removes I_P and W through
 C_S = C_R T_S / T_R, but not the delay term, which the host must then take
 from the table above: 15 to 30 us at tt, 23 % of the period at 5 pF and
-3 % at 100 pF. The
-ratio of two periods moves little from part to part. T(100 pF) / T(10 pF)
-had a sigma of 0.97 % of its mean over 30 mismatch samples at tt before
-dt_core gained its mode latches. In the last CI run it read 3.89 %, because
-one sample of 30 read a ratio of 6.87 against 8.48 to 8.83 for the rest.
-That sample's deck, run alone afterwards, read 8.78, so the figure was not
-reproduced and its cause is not known yet. The row stands in
-``signoff/pending``.
+3 % at 100 pF. The ratio of two periods moves little from part to part.
+T(100 pF) / T(10 pF) has a sigma of 1.06 % of its mean over 30 mismatch
+samples at tt, with ratios of 8.42 to 8.83 (the CI run of commit 840dce3,
+extracted leaves, dt_osc from its schematic; 0.97 % before dt_core gained
+its mode latches). The oscillator's decks run under the trapezoidal rule:
+under Gear, ngspice let the extracted core's mode latches, or the FIRST
+latch, leave their state at an OUT edge in long runs (design notes,
+hysteresis modes).
 
 Behavioural model with an ideal pump
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -687,7 +687,7 @@ the macro runs waits for the next power-down. The figures below come from
   Nothing in the extraction couples enough into the latches to move them:
   the nodes that swing at an edge (Y, Y_B, OUT, A, B, DOWN) put at most
   about 0.7 fC on Q1, and Q1 moved by 6 uV at the edges of a run that kept
-  its code. I take the changes to be numerical. Gear's steps at an edge are
+  its code. The changes are therefore taken to be numerical. Gear's steps at an edge are
   far longer than a latch's own time constant, and Gear damps the latch's
   unstable mode, so a latch that a Newton step puts near its other state or
   at mid-supply is not pulled back. This explanation was not tested further.

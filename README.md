@@ -85,7 +85,7 @@ capacitor. The leaves alone are in `doc/plots/dt_bias_layout.png` and
 ## Results
 
 Every figure comes from the CI run of `signoff run signoff/duffel_trip.toml`
-(through `make check`), unless the last column names another run. In that
+(through `make check`, at commit 840dce3), unless the last column names another run. In that
 run dt_bias and dt_core are simulated from the extraction of their layouts
 and only the load inverter (sky130_fd_sc_hd__inv_1) from its netlist.
 signoff's table calls such a mixed netlist "schematic", and its note names
@@ -266,7 +266,8 @@ dt_bias and dt_core are the comparator's cells, unchanged, and every row
 below simulates their extraction. dt_osc is an xschem schematic typed out by
 `xschem/dt_osc_gen.py` and is simulated from its schematic with estimated
 wire loads, because it is not drawn yet (`signoff/pending`). The figures come
-from `signoff run signoff/duffel_trip_cf.toml`, which ends SIGNOFF PASS, with
+from `signoff run signoff/duffel_trip_cf.toml` in the CI run of commit 840dce3,
+which ends SIGNOFF PASS, with
 INM at 0.9 V through 10 kOhm (the oscillation rows also at 0.7 and 1.1 V),
 C_S from CS to VSS and FOUT loaded by one sky130_fd_sc_hd__inv_1. None of its
 rows is in the specification's binding table, so they are the project's own
@@ -278,11 +279,11 @@ and nothing is locked.
 | oscillation, at 5, 22 and 100 pF | at least 2 | 3 | every corner and threshold |
 | duty_cycle | 40 to 60 % | 50.64 % (49.45 % lowest) | ff_hot, 5 pF, vth 0.7 V |
 | linearity, 22 and 47 pF read by the line through T(5 pF) and T(100 pF) | at most 0.5 % of 100 pF | 0.42 % | ff_hot |
-| first_edge, PD release to the first rising edge, 100 pF, CS at 0 V or VDD | at most 200 us | 103.3 us | ss_cold, CS at 0 V |
-| cf_supply_current, 22 pF | at most 350 nA | 271.1 nA | tt |
-| cf_powerdown_current | at most 10 nA | 0.21 nA | ff_hot |
+| first_edge, PD release to the first rising edge, 100 pF, CS at 0 V or VDD | at most 200 us | 103.6 us | ss_cold, CS at 0 V |
+| cf_supply_current, 22 pF | at most 350 nA | 271.2 nA | tt |
+| cf_powerdown_current | at most 10 nA | 0.27 nA | ff_hot |
 | cs_hold, change of V(CS) over 1 ms of PD, 22 pF | at most 5 mV | 1.16 mV | ff_hot |
-| ratio_spread, sigma / mean of T(100 pF) / T(10 pF), 30 samples | at most 1.5 % | 3.89 % in the last CI run (unmet, pending: one sample of 30 far off); 0.97 % before the mode latches | tt |
+| ratio_spread, sigma / mean of T(100 pF) / T(10 pF), 30 samples | at most 1.5 % | 1.06 % (0.97 % before the mode latches) | tt |
 | cs_capacitance, what the macro puts on CS | at most 0.5 pF | 0.124 pF | ss_cold |
 
 The planted fault `pump_steering_inverted` (the steering gates exchanged
@@ -323,14 +324,13 @@ schematic with what its generator types out.
 `make crossings`, `make nodecap` and `make characterise` are outside CI, and
 their results are committed with the command that made them. The Python
 packages come from `requirements.txt` into `.venv`, which the targets create
-when it is missing. On a clean clone `.ci/run` took 64 min, of which the
-first 14 shared the machine with another run. `make sim` now runs the tt
-mismatch samples of the hyst rows too (about 14 min), the comparator's rows take
-about 20 min and its faults 11 min, and the oscillator's configuration
-about 12 min. In that run duffel_trip_cf failed ratio_spread (3.89 %
-against 1.5 %, one sample of 30 far from the rest), which now stands in
-`signoff/pending`; that run ended with a failing exit status, and the
-pending row was added after it without a new run.
+when it is missing. On a clean clone with an empty HOME, `.ci/run` at commit
+840dce3 took 62 min and exited 0: `make sim` about 9 min (it runs the tt
+mismatch samples of the hyst rows too), the comparator's rows 23 min and its
+faults 15 min, the oscillator's configuration 11 min and the macro's 3 min.
+Its verdicts were SIGNOFF PASS for dt_bias, dt_core, duffel_trip_macro and
+duffel_trip_cf, and SIGNOFF OPEN for duffel_trip on its one listed fault,
+clamp_released_by_ready.
 
 ## Tools
 
